@@ -1,0 +1,34 @@
+CONFIG := signoff/rufous_rail.toml
+BENCHES := dc iq loop boot range function loadstep psrr
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all sim unit signoff test clean
+
+all: sim
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet pytest
+
+# Every bench at the typical corner, with its rows' mismatch and sweep points
+sim:
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
+signoff:
+	signoff run $(CONFIG)
+
+# The pending list is printed whatever the verdict
+test: unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

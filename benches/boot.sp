@@ -1,0 +1,23 @@
+Rufous-rail cold boot, sleep range, 20 uA
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/ldo_core.spice
+.include $ROOT/circuits/rufous_rail.spice
+
+* VIN from 0 in 10 us
+Vin vin_source 0 PWL(0 0 10u {vdd})
+Vrange range_source 0 0
+Xdrive vin_source range_source vin vref range bench_drive
+Xdut vin vout 0 vref range rufous_rail
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias 20u
+
+.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.control
+tran 0.1u 400u 0 0.2u uic
+let vout = v(vout)
+let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+set wr_singlescale
+set wr_vecnames
+wrdata boot.dat vout rsrc
+.endc
+.end

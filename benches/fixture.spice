@@ -1,0 +1,19 @@
+* SOURCE IMPEDANCES
+.subckt bench_drive vin_source range_source vin vref range
+Rvin vin_source vin 0.5
+Vref vref_source 0 0.6
+Rref vref_source vref 10k
+Rrange range_source range 1k
+.ends bench_drive
+
+* DOMAIN LOAD
+* The sink mirrors the bench current on load_bias, so an unpowered domain
+* draws nothing and VOUT never goes below ground. Vsense carries the load
+* current alone, for ground-current and load figures.
+.subckt bench_load vout vss load_bias
+Rroute vout rail sky130_fd_pr__res_generic_m4 w=10 l=435
+Xdecap rail vss sky130_fd_pr__cap_mim_m3_1 w=707 l=707
+Vsense rail sink 0
+Xsink sink load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+Xdiode load_bias load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+.ends bench_load

@@ -1,0 +1,22 @@
+Rufous-rail active load step, 0.2 to 5 mA with 50 us edges
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/ldo_core.spice
+.include $ROOT/circuits/rufous_rail.spice
+
+Vin vin_source 0 {vdd}
+Vrange range_source 0 {vdd}
+Xdrive vin_source range_source vin vref range bench_drive
+Xdut vin vout 0 vref range rufous_rail
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias PWL(0 200u 50u 200u 100u 5m 200u 5m 250u 200u)
+
+.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.control
+tran 0.1u 350u 0 0.2u
+let vout = v(vout)
+let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat vout rsrc
+.endc
+.end

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""Transient figures of the rufous-rail benches, read from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+
+VOUT_NOMINAL = 1.2
+REFERENCE_ON_V = 0.02  # rsrc sits near 46 mV when the beta multiplier runs
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column {name!r} (have {', '.join(waves)})")
+    return waves[name]
+
+
+# PRIMITIVES
+
+def _check_span(time, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the run {time[0]:g}..{time[-1]:g} s")
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:g} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return values[-1]
+
+
+def _segment(time, values, start, stop):
+    """Samples inside start..stop with interpolated end points."""
+    _check_span(time, start, stop)
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    return points
+
+
+def mean(time, values, start, stop):
+    """Time average over start..stop (trapezoidal)."""
+    points = _segment(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def extreme(time, values, start, stop, reference):
+    """Largest excursion from reference in start..stop, with its sign."""
+    points = _segment(time, values, start, stop)
+    worst = 0.0
+    for _, value in points:
+        if abs(value - reference) > abs(worst):
+            worst = value - reference
+    return worst
+
+
+def minimum(time, values, start, stop):
+    return min(value for _, value in _segment(time, values, start, stop))
+
+
+def settle_time(time, values, start, stop, final, band):
+    """Time after start from which values stay within final +- band up to stop."""
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    points = _segment(time, values, start, stop)
+    if abs(points[-1][1] - final) > band:
+        raise MeasureError(f"not settled within {band:g} of {final:g} by {stop:g} s")
+    last_out = None
+    for index, (_, value) in enumerate(points):
+        if abs(value - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    (t0, v0), (t1, v1) = points[last_out], points[last_out + 1]
+    edge = final + math.copysign(band, v0 - final)
+    crossing = t0 + (t1 - t0) * (edge - v0) / (v1 - v0)
+    return crossing - start
+
+
+def first_crossing(time, values, level, start=None):
+    """First time at or after start where values rise through level."""
+    start = time[0] if start is None else start
+    previous = None
+    for t, value in zip(time, values):
+        if t < start:
+            continue
+        if previous is not None and previous[1] < level <= value:
+            t0, v0 = previous
+            return t0 + (t - t0) * (level - v0) / (value - v0)
+        if previous is None and value >= level:
+            return t
+        previous = (t, value)
+    raise MeasureError(f"never rises through {level:g}")
+
+
+def _times(text):
+    """Comma-separated times with SPICE suffixes (u, m, n)."""
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    result = []
+    for field in text.split(","):
+        field = field.strip().lower()
+        if not field:
+            raise MeasureError(f"empty time in {text!r}")
+        factor = scale.get(field[-1], 1.0)
+        digits = field[:-1] if field[-1] in scale else field
+        try:
+            result.append(float(digits) * factor)
+        except ValueError:
+            raise MeasureError(f"not a time: {field!r}")
+    return result
+
+
+def _reference_running(waves, at):
+    rsrc = column(waves, "rsrc")
+    level = value_at(waves["time"], rsrc, at)
+    if level < REFERENCE_ON_V:
+        raise MeasureError(f"reference is off at {at:g} s (rsrc {level * 1e3:.1f} mV)")
+
+
+# BENCHES
+
+def boot(waves, args):
+    """VOUT within 3% of its final value, reference start and lowest VOUT."""
+    time, vout, rsrc = waves["time"], column(waves, "vout"), column(waves, "rsrc")
+    end = time[-1]
+    final = mean(time, vout, end - args.final_window, end)
+    _reference_running(waves, end)
+    rsrc_final = mean(time, rsrc, end - args.final_window, end)
+    return [
+        ("settle_us", settle_time(time, vout, time[0], end, final, 0.03 * final) * 1e6),
+        ("ref_on_us", first_crossing(time, rsrc, rsrc_final / 2) * 1e6),
+        ("vout_min", minimum(time, vout, time[0], end)),
+        ("vout_peak", max(vout)),
+        ("vout_final", final),
+    ]
+
+
+def range_change(waves, args):
+    """Excursion and 1% settling after each edge of the range bit."""
+    time, vout = waves["time"], column(waves, "vout")
+    edges = _times(args.edges)
+    bounds = edges[1:] + [time[-1]]
+    figures = []
+    for edge, stop in zip(edges, bounds):
+        _reference_running(waves, edge)
+        before = mean(time, vout, edge - args.final_window, edge)
+        final = mean(time, vout, stop - args.final_window, stop)
+        figures.append(("deviation_mv", abs(extreme(time, vout, edge, stop, before)) * 1e3))
+        figures.append(("settle_us", settle_time(time, vout, edge, stop, final, 0.01 * final) * 1e6))
+        if "x" in waves:
+            x = waves["x"]
+            x_before = mean(time, x, edge - args.final_window, edge)
+            figures.append(("x_step_mv", extreme(time, x, edge, stop, x_before) * 1e3))
+    return figures
+
+
+def function(waves, args):
+    """VOUT error against 1.2 V at each settled point of the sequence."""
+    time, vout = waves["time"], column(waves, "vout")
+    figures = []
+    for point in _times(args.points):
+        _reference_running(waves, point)
+        level = mean(time, vout, point - args.final_window, point)
+        figures.append(("vout_error_pct", abs(level - VOUT_NOMINAL) / VOUT_NOMINAL * 100))
+    return figures
+
+
+def load_step(waves, args):
+    """Droop below the level held before the load rises."""
+    time, vout = waves["time"], column(waves, "vout")
+    rise, fall = _times(args.edges)
+    _reference_running(waves, rise)
+    before = mean(time, vout, rise - args.final_window, rise)
+    droop = before - minimum(time, vout, rise, fall)
+    peak = max(value for t, value in zip(time, vout) if t >= fall) - before
+    return [("droop_mv", droop * 1e3), ("overshoot_mv", peak * 1e3)]
+
+
+def extrema(time, values, start, stop, reference):
+    """Turning points of values about reference in start..stop, as (time, excursion)."""
+    points = _segment(time, values, start, stop)
+    turns = []
+    for (t0, v0), (t1, v1), (t2, v2) in zip(points, points[1:], points[2:]):
+        if (v1 - v0) * (v2 - v1) < 0 or (v1 != v0 and v2 == v1):
+            turns.append((t1, v1 - reference))
+    return turns
+
+
+def ringing(waves, args):
+    """Damping and ring frequency after a small load step, read as a second-order loop.
+
+    The first two turning points after the step, on opposite sides of the final
+    value, give the half-period and the decrement. The phase margin and crossover
+    are those of a two-pole loop with that damping.
+    """
+    time, vout = waves["time"], column(waves, "vout")
+    (step,) = _times(args.edges)
+    _reference_running(waves, step)
+    end = time[-1]
+    final = mean(time, vout, end - args.final_window, end)
+    turns = [turn for turn in extrema(time, vout, step, end, final) if abs(turn[1]) > 1e-7]
+    pairs = [(a, b) for a, b in zip(turns, turns[1:]) if a[1] * b[1] < 0]
+    if not pairs:
+        raise MeasureError("no ringing about the final value after the step")
+    (t1, x1), (t2, x2) = pairs[0]
+    decrement = math.log(abs(x1) / abs(x2))
+    if decrement <= 0:
+        raise MeasureError("ringing grows after the step")
+    zeta = decrement / math.sqrt(math.pi ** 2 + decrement ** 2)
+    ring_hz = 1 / (2 * (t2 - t1))
+    natural = ring_hz / math.sqrt(1 - zeta ** 2)
+    shape = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    return [
+        ("zeta", zeta),
+        ("ring_khz", ring_hz / 1e3),
+        ("pm_estimate", math.degrees(math.atan(2 * zeta / shape))),
+        ("ugf_estimate_khz", natural * shape / 1e3),
+    ]
+
+
+BENCHES = {"ringing": ringing, "boot": boot, "range": range_change, "function": function, "loadstep": load_step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--file", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--edges", default="", help="event times, comma separated (100u,300u)")
+    parser.add_argument("--points", default="", help="settled points, comma separated")
+    parser.add_argument("--final-window", type=float, default=5e-6, help="averaging window in s")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
+    try:
+        figures = BENCHES[args.bench](read_waves(path), args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+Rufous-rail range change at 200 uA
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/ldo_core.spice
+.include $ROOT/circuits/rufous_rail.spice
+
+* sleep to active at 100 us, back at 250 us, 20 ns edges
+Vin vin_source 0 {vdd}
+Vrange range_source 0 PWL(0 0 100u 0 100.02u {vdd} 250u {vdd} 250.02u 0)
+Xdrive vin_source range_source vin vref range bench_drive
+Xdut vin vout 0 vref range rufous_rail
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias 200u
+
+.save v(vout) v(xdut.xregulator.xcore.xmiller.x) v(xdut.xregulator.xcore.xbias.rsrc)
+.control
+tran 0.05u 400u 0 0.1u
+let vout = v(vout)
+let x = v(xdut.xregulator.xcore.xmiller.x)
+let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+set wr_singlescale
+set wr_vecnames
+wrdata range.dat vout x rsrc
+.endc
+.end

@@ -1,0 +1,235 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MICRO = 1e-6
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def grid(stop, step):
+    count = int(round(stop / step))
+    return [index * step for index in range(count + 1)]
+
+
+def run(bench, path, *extra):
+    return measure.main([bench, "--file", str(path), *extra])
+
+
+def figures(capsys):
+    result = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        result.setdefault(name, []).append(float(value))
+    return result
+
+
+# PRIMITIVES
+
+def test_settle_time_of_exponential():
+    tau = 10 * MICRO
+    time = grid(200 * MICRO, 0.05 * MICRO)
+    values = [1.2 * (1 - math.exp(-t / tau)) for t in time]
+    settle = measure.settle_time(time, values, 0.0, time[-1], 1.2, 0.03 * 1.2)
+    assert settle == pytest.approx(tau * math.log(1 / 0.03), rel=2e-3)
+
+
+def test_settle_time_counts_from_start():
+    tau = 5 * MICRO
+    start = 40 * MICRO
+    time = grid(150 * MICRO, 0.05 * MICRO)
+    values = [1.2 if t < start else 1.2 - 0.1 * math.exp(-(t - start) / tau) for t in time]
+    settle = measure.settle_time(time, values, start, time[-1], 1.2, 0.012)
+    assert settle == pytest.approx(tau * math.log(0.1 / 0.012), rel=2e-3)
+
+
+def test_settle_time_takes_last_exit_of_ringing():
+    time = grid(100 * MICRO, 0.01 * MICRO)
+    values = [1.2 + 0.1 * math.exp(-t / (10 * MICRO)) * math.cos(2 * math.pi * t / (8 * MICRO)) for t in time]
+    settle = measure.settle_time(time, values, 0.0, time[-1], 1.2, 0.012)
+    late = [t for t, v in zip(time, values) if abs(v - 1.2) > 0.012]
+    assert settle == pytest.approx(max(late), abs=0.02 * MICRO)
+
+
+def test_settle_time_refuses_unsettled_end():
+    time = grid(10 * MICRO, MICRO)
+    values = [0.1 * t / MICRO for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 0.0, time[-1], 1.2, 0.036)
+
+
+def test_extreme_keeps_the_larger_excursion_in_either_order():
+    time = grid(40 * MICRO, MICRO)
+    up_first = [1.2 + (0.03 if 10 <= index < 20 else -0.05 if 20 <= index < 30 else 0.0) for index in range(len(time))]
+    down_first = [1.2 + (-0.03 if 10 <= index < 20 else 0.05 if 20 <= index < 30 else 0.0) for index in range(len(time))]
+    assert measure.extreme(time, up_first, 0.0, time[-1], 1.2) == pytest.approx(-0.05)
+    assert measure.extreme(time, down_first, 0.0, time[-1], 1.2) == pytest.approx(0.05)
+
+
+def test_mean_of_ramp_is_its_midpoint():
+    time = grid(10 * MICRO, 0.5 * MICRO)
+    values = [t / (10 * MICRO) for t in time]
+    assert measure.mean(time, values, 2 * MICRO, 6 * MICRO) == pytest.approx(0.4)
+
+
+def test_first_crossing_interpolates():
+    time = grid(10 * MICRO, MICRO)
+    values = [t / (10 * MICRO) for t in time]
+    assert measure.first_crossing(time, values, 0.55) == pytest.approx(5.5 * MICRO)
+
+
+def test_window_outside_run_fails():
+    time = grid(10 * MICRO, MICRO)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, [1.0] * len(time), 5 * MICRO, 20 * MICRO)
+
+
+def test_times_reads_suffixes():
+    assert measure._times("100u,2.5m,40n") == pytest.approx([100e-6, 2.5e-3, 40e-9])
+    with pytest.raises(measure.MeasureError):
+        measure._times("100u,,3u")
+    with pytest.raises(measure.MeasureError):
+        measure._times("ten")
+
+
+# BENCHES
+
+def test_boot_figures(tmp_path, capsys):
+    tau = 20 * MICRO
+    time = grid(300 * MICRO, 0.1 * MICRO)
+    vout = [0.0 if t < 30 * MICRO else 1.2 * (1 - math.exp(-(t - 30 * MICRO) / tau)) for t in time]
+    rsrc = [0.0 if t < 8 * MICRO else min(0.046, 0.046 * (t - 8 * MICRO) / (4 * MICRO)) for t in time]
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": vout, "rsrc": rsrc})
+    assert run("boot", path) == 0
+    result = figures(capsys)
+    assert result["settle_us"][0] == pytest.approx(30 + 20 * math.log(1 / 0.03), rel=5e-3)
+    assert result["ref_on_us"][0] == pytest.approx(10.0, rel=1e-3)
+    assert result["vout_min"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_boot_fails_with_reference_off(tmp_path):
+    time = grid(100 * MICRO, MICRO)
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": [0.001] * len(time)})
+    assert run("boot", path) == 1
+
+
+def range_waves(first, second):
+    """Excursions of given signs after edges at 100 and 250 us, settling with tau 5 us."""
+    time = grid(400 * MICRO, 0.05 * MICRO)
+    vout = []
+    for t in time:
+        value = 1.2
+        if 100 * MICRO < t <= 250 * MICRO:
+            value += first * math.exp(-(t - 100 * MICRO) / (5 * MICRO))
+        elif t > 250 * MICRO:
+            value += second * math.exp(-(t - 250 * MICRO) / (5 * MICRO))
+        vout.append(value)
+    return {"time": time, "vout": vout, "x": [0.5] * len(time), "rsrc": [0.046] * len(time)}
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.05), (-0.05, 0.03)])
+def test_range_reports_each_edge(tmp_path, capsys, first, second):
+    path = write_waves(tmp_path / "range.dat", range_waves(first, second))
+    assert run("range", path, "--edges", "100u,250u") == 0
+    result = figures(capsys)
+    first_sample = math.exp(-0.05 / 5)
+    assert result["deviation_mv"] == pytest.approx([abs(first) * 1e3 * first_sample, abs(second) * 1e3 * first_sample], rel=1e-4)
+    expected = [5 * math.log(abs(step) / 0.012) for step in (first, second)]
+    assert result["settle_us"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_function_error_against_nominal(tmp_path, capsys):
+    time = grid(400 * MICRO, 0.5 * MICRO)
+    vout = [1.25 if t <= 100 * MICRO else 1.18 if t <= 200 * MICRO else 1.2 for t in time]
+    path = write_waves(tmp_path / "function.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
+    assert run("function", path, "--points", "100u,200u,300u") == 0
+    result = figures(capsys)
+    assert result["vout_error_pct"] == pytest.approx([25 / 6, 10 / 6, 0.0], rel=1e-5, abs=1e-6)
+
+
+def test_load_step_droop(tmp_path, capsys):
+    time = grid(350 * MICRO, 0.5 * MICRO)
+    vout = []
+    for t in time:
+        if 50 * MICRO <= t <= 200 * MICRO:
+            vout.append(1.2 - 0.04 * math.sin(math.pi * (t - 50 * MICRO) / (150 * MICRO)))
+        elif t > 200 * MICRO:
+            vout.append(1.2 + 0.01 * math.sin(math.pi * min(1.0, (t - 200 * MICRO) / (50 * MICRO))))
+        else:
+            vout.append(1.2)
+    path = write_waves(tmp_path / "loadstep.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
+    assert run("loadstep", path, "--edges", "50u,200u") == 0
+    result = figures(capsys)
+    assert result["droop_mv"][0] == pytest.approx(40.0, rel=1e-3)
+    assert result["overshoot_mv"][0] == pytest.approx(10.0, rel=1e-3)
+
+
+# BROKEN INPUTS
+
+def test_missing_file_fails(tmp_path):
+    assert run("boot", tmp_path / "absent.dat") == 1
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short_row.dat", "no_header.dat", "time_backwards.dat", "not_finite.dat"])
+def test_broken_file_fails(case):
+    assert run("boot", CASES / case) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    time = grid(100 * MICRO, MICRO)
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [1.2] * len(time)})
+    assert run("boot", path) == 1
+
+
+# RINGING CROSS-CHECK
+
+def second_order_step(zeta, natural_hz, delay, stop, step):
+    """Load-step response of a second-order loop: a damped sine about 1.2 V."""
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    time = grid(stop, step)
+    vout = []
+    for t in time:
+        if t <= delay:
+            vout.append(1.2)
+        else:
+            tau = t - delay
+            vout.append(1.2 - 0.02 * math.exp(-zeta * omega * tau) * math.sin(damped * tau))
+    return {"time": time, "vout": vout, "rsrc": [0.046] * len(time)}
+
+
+# Textbook margins of a two-pole loop: zeta 0.3 is 33.3 degrees, 0.5 is 51.8
+@pytest.mark.parametrize("zeta, margin", [(0.3, 33.3), (0.5, 51.8)])
+def test_ringing_recovers_damping_and_margin(tmp_path, capsys, zeta, margin):
+    natural = 20e3
+    path = write_waves(tmp_path / "ringing.dat", second_order_step(zeta, natural, 20 * MICRO, 600 * MICRO, 0.02 * MICRO))
+    assert run("ringing", path, "--edges", "20u") == 0
+    result = figures(capsys)
+    assert result["zeta"][0] == pytest.approx(zeta, rel=1e-2)
+    assert result["ring_khz"][0] == pytest.approx(natural * math.sqrt(1 - zeta ** 2) / 1e3, rel=1e-2)
+    shape = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    assert result["pm_estimate"][0] == pytest.approx(margin, abs=0.5)
+    assert result["ugf_estimate_khz"][0] == pytest.approx(natural * shape / 1e3, rel=1e-2)
+
+
+def test_ringing_needs_a_ring(tmp_path):
+    time = grid(200 * MICRO, MICRO)
+    vout = [1.2 if t < 20 * MICRO else 1.2 - 0.01 * math.exp(-(t - 20 * MICRO) / (10 * MICRO)) for t in time]
+    path = write_waves(tmp_path / "ringing.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
+    assert run("ringing", path, "--edges", "20u") == 1
