@@ -3,7 +3,7 @@ BENCHES := dc iq loop boot range function loadstep psrr
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all sim unit signoff test clean
+.PHONY: all sim ringing unit signoff test clean
 
 all: sim
 
@@ -17,6 +17,10 @@ sim:
 	  echo "== $$bench"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# Loop bench against the ringing of a small closed-loop load step, at tt
+ringing:
+	signoff sim $(CONFIG) ringing --corner tt
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -15,29 +15,23 @@ Iload 0 load_bias {load}
 * 20 us of a transient, because an operating point can hide a wrong state.
 .save i(vin) i(v.xload.vsense) v(xdut.xregulator.xcore.xbias.rsrc)
 .control
-tran 0.2u 60u
-meas tran supply avg i(vin) from=40u to=60u
-meas tran drawn avg i(v.xload.vsense) from=40u to=60u
-meas tran ref avg v(xdut.xregulator.xcore.xbias.rsrc) from=40u to=60u
-let iq = (-supply - drawn) * 1e6
-let ref_mv = ref * 1000
-echo "ref_sleep_mv = $&ref_mv"
-if ref_mv > 20
-  echo "iq_sleep = $&iq"
-end
-
-alterparam active=1
-alterparam load=200u
-reset
-tran 0.2u 60u
-meas tran supply avg i(vin) from=40u to=60u
-meas tran drawn avg i(v.xload.vsense) from=40u to=60u
-meas tran ref avg v(xdut.xregulator.xcore.xbias.rsrc) from=40u to=60u
-let iq = (-supply - drawn) * 1e6
-let ref_mv = ref * 1000
-echo "ref_active_mv = $&ref_mv"
-if ref_mv > 20
-  echo "iq_active = $&iq"
+set ranges = ( sleep active )
+set actives = ( 0 1 )
+set loads = ( 20u 200u )
+foreach point 1 2
+  alterparam active = $actives[$point]
+  alterparam load = $loads[$point]
+  reset
+  tran 0.2u 60u
+  meas tran supply avg i(vin) from=40u to=60u
+  meas tran drawn avg i(v.xload.vsense) from=40u to=60u
+  meas tran reference avg v(xdut.xregulator.xcore.xbias.rsrc) from=40u to=60u
+  let iq = (-supply - drawn) * 1e6
+  let ref_mv = reference * 1000
+  echo "ref_$ranges[$point]_mv = $&ref_mv"
+  if ref_mv > 20
+    echo "iq_$ranges[$point] = $&iq"
+  end
 end
 .endc
 .end

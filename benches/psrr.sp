@@ -13,24 +13,18 @@ Iload 0 load_bias {load}
 
 * Rejection is taken from the VIN pin to VOUT at both ends of the active span.
 .control
-op
-let ref_mv = v(xdut.xregulator.xcore.xbias.rsrc) * 1000
-ac dec 20 100 10meg
-let rejection = db(v(vin)) - db(v(vout))
-meas ac psrr_low find rejection at=10k
-if ref_mv > 20
-  echo "psrr_10k = $&psrr_low"
-end
-
-alterparam load=5m
-reset
-op
-let ref_mv = v(xdut.xregulator.xcore.xbias.rsrc) * 1000
-ac dec 20 100 10meg
-let rejection = db(v(vin)) - db(v(vout))
-meas ac psrr_high find rejection at=10k
-if ref_mv > 20
-  echo "psrr_10k = $&psrr_high"
+foreach load 200u 5m
+  alterparam load = $load
+  reset
+  op
+  let ref_mv = v(xdut.xregulator.xcore.xbias.rsrc) * 1000
+  set ref_mv = "$&ref_mv"
+  ac dec 20 100 10meg
+  let rejection = db(v(vin)) - db(v(vout))
+  meas ac psrr_at_10k find rejection at=10k
+  if $ref_mv > 20
+    echo "psrr_10k = $&psrr_at_10k"
+  end
 end
 .endc
 .end

@@ -94,4 +94,26 @@ not accepted, because 200 uA into 1 nF is 200 mV/us.
 Loop bench against ringing
 --------------------------
 
-RINGING_RESULTS
+We checked the loop bench against the closed loop once, at tt, 27 C, on the
+schematic (``make ringing``, which runs ``benches/ringing.sp``). A 10% load step
+with a 10 ns edge is applied at VOUT. The dip and the first turning point past
+the final value give the damping and the ring frequency, which are read as a
+two-pole loop (``benches/post/measure.py ringing``). The loop-bench figures are
+from ``signoff sim signoff/rufous_rail.toml loop --corner tt --at temp=27``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Loop bench PM / UGF
+     - From the ringing
+   * - sleep, 20 uA, step 2 uA
+     - 69.3 deg / 21.3 kHz
+     - 70.8 deg / 21.5 kHz (zeta 0.82, overshoot 1.07%, ring 21.3 kHz)
+   * - active, 0.2 mA, step 20 uA
+     - 75.9 deg / 112 kHz
+     - no turning point past the final value, so no figure
+
+The sleep point agrees within 1.5 degrees and 1%. The active point is
+overdamped, which is consistent with its larger margin but gives no number to
+compare.

@@ -222,14 +222,22 @@ def test_ringing_recovers_damping_and_margin(tmp_path, capsys, zeta, margin):
     assert run("ringing", path, "--edges", "20u") == 0
     result = figures(capsys)
     assert result["zeta"][0] == pytest.approx(zeta, rel=1e-2)
+    assert result["overshoot_pct"][0] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=2e-2)
     assert result["ring_khz"][0] == pytest.approx(natural * math.sqrt(1 - zeta ** 2) / 1e3, rel=1e-2)
     shape = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
     assert result["pm_estimate"][0] == pytest.approx(margin, abs=0.5)
     assert result["ugf_estimate_khz"][0] == pytest.approx(natural * shape / 1e3, rel=1e-2)
 
 
-def test_ringing_needs_a_ring(tmp_path):
-    time = grid(200 * MICRO, MICRO)
-    vout = [1.2 if t < 20 * MICRO else 1.2 - 0.01 * math.exp(-(t - 20 * MICRO) / (10 * MICRO)) for t in time]
+def test_ringing_of_overdamped_loop_is_overshoot_alone(tmp_path, capsys):
+    time = grid(200 * MICRO, 0.1 * MICRO)
+    vout = [1.2 if t <= 20 * MICRO else 1.2 - 0.01 * (t - 20 * MICRO) / (5 * MICRO) * math.exp(-(t - 20 * MICRO) / (5 * MICRO)) for t in time]
     path = write_waves(tmp_path / "ringing.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
+    assert run("ringing", path, "--edges", "20u") == 0
+    assert figures(capsys) == {"overshoot_pct": [0.0]}
+
+
+def test_ringing_needs_a_step(tmp_path):
+    time = grid(200 * MICRO, MICRO)
+    path = write_waves(tmp_path / "ringing.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": [0.046] * len(time)})
     assert run("ringing", path, "--edges", "20u") == 1

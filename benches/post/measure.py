@@ -230,9 +230,10 @@ def extrema(time, values, start, stop, reference):
 def ringing(waves, args):
     """Damping and ring frequency after a small load step, read as a second-order loop.
 
-    The first two turning points after the step, on opposite sides of the final
-    value, give the half-period and the decrement. The phase margin and crossover
-    are those of a two-pole loop with that damping.
+    The dip and the first turning point past the final value give the half-period
+    and the decrement. The phase margin and crossover are those of a two-pole loop
+    with that damping. A response that never crosses its final value gives the
+    overshoot alone (0), because an overdamped loop has no ring to read.
     """
     time, vout = waves["time"], column(waves, "vout")
     (step,) = _times(args.edges)
@@ -240,10 +241,13 @@ def ringing(waves, args):
     end = time[-1]
     final = mean(time, vout, end - args.final_window, end)
     turns = [turn for turn in extrema(time, vout, step, end, final) if abs(turn[1]) > 1e-7]
-    pairs = [(a, b) for a, b in zip(turns, turns[1:]) if a[1] * b[1] < 0]
-    if not pairs:
-        raise MeasureError("no ringing about the final value after the step")
-    (t1, x1), (t2, x2) = pairs[0]
+    if not turns:
+        raise MeasureError("no dip after the step")
+    (t1, x1) = turns[0]
+    crossed = [turn for turn in turns[1:] if turn[1] * x1 < 0]
+    if not crossed:
+        return [("overshoot_pct", 0.0)]
+    (t2, x2) = crossed[0]
     decrement = math.log(abs(x1) / abs(x2))
     if decrement <= 0:
         raise MeasureError("ringing grows after the step")
@@ -252,6 +256,7 @@ def ringing(waves, args):
     natural = ring_hz / math.sqrt(1 - zeta ** 2)
     shape = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
     return [
+        ("overshoot_pct", abs(x2 / x1) * 100),
         ("zeta", zeta),
         ("ring_khz", ring_hz / 1e3),
         ("pm_estimate", math.degrees(math.atan(2 * zeta / shape))),
@@ -265,14 +270,17 @@ BENCHES = {"ringing": ringing, "boot": boot, "range": range_change, "function": 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--file", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--file", action="append", help="wrdata file, repeatable; relative to $SIGNOFF_DIR (default: BENCH.dat)")
     parser.add_argument("--edges", default="", help="event times, comma separated (100u,300u)")
     parser.add_argument("--points", default="", help="settled points, comma separated")
     parser.add_argument("--final-window", type=float, default=5e-6, help="averaging window in s")
     args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = [os.path.join(folder, name) for name in (args.file or [f"{args.bench}.dat"])]
+    figures = []
     try:
-        figures = BENCHES[args.bench](read_waves(path), args)
+        for path in paths:
+            figures += BENCHES[args.bench](read_waves(path), args)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

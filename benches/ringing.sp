@@ -1,0 +1,39 @@
+Rufous-rail closed-loop ringing after a small load step, against the loop bench
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/ldo_core.spice
+.include $ROOT/circuits/rufous_rail.spice
+
+.param active=0 load=20u step=2u
+Vin vin_source 0 {vdd}
+Vrange range_source 0 {active*vdd}
+Xdrive vin_source range_source vin vref range bench_drive
+Xdut vin vout 0 vref range rufous_rail
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias {load}
+
+* A 10% step with a 10 ns edge straight into VOUT, so the sink mirror's own
+* pole does not shape the excitation. Tight tolerances keep the small late
+* turning points above the solver's noise.
+Istep vout 0 PWL(0 0 50u 0 50.01u {step})
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13
+
+.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.control
+set names = ( sleep active )
+set actives = ( 0 1 )
+set loads = ( 20u 200u )
+set steps = ( 2u 20u )
+foreach point 1 2
+  alterparam active = $actives[$point]
+  alterparam load = $loads[$point]
+  alterparam step = $steps[$point]
+  reset
+  tran 0.02u 600u 0 0.05u
+  let vout = v(vout)
+  let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ringing_$names[$point].dat vout rsrc
+end
+.endc
+.end

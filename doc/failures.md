@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry is a failure met while building the first cut at tt, with its cause and the fix that is now in the design. Figures are from block benches on the schematic unless a signoff bench is named.
+
+## Bias
+
+- **Reference stack too tall.** A pfet_01v8 mirror over an nfet_01v8 pair needed about 1.59 V at ss_cold, 0 C, against 1.52 V available. The pair is now nfet_01v8_lvt, which brings the stack to 1.45 V.
+- **Start-up too slow.** Injecting into ngate could not discharge the 2.5 pF on pbias, so the reference took 25 us to start at tt. The injection device now pulls pbias to VSS, and the reference starts in 5 to 8 us.
+- **READY rose with VIN during the ramp.** The detector node was coupled up through the first inverter's PMOS gate. That inverter now has a small lvt PMOS and a larger NMOS, so its input capacitance sits toward VSS.
+- **Slow range settling.** The switched active copy kicked pbias, which recovered in 4.1 us. Shortening the mirror L from 4 to 2.5 um cut it to 2.5 us.
+- **Multi-finger PMOS copies left their bin.** A pfet_01v8 with 2 um fingers and less than about 7 um of total width picks a bin whose vsat is negative, or a different bin, and the mirror ratios break. Every PMOS copy keeps 7 um or more.
+
+## Error amplifier and divider
+
+- **Gain short of 40 dB.** The nfet_01v8_lvt pair has a VA of 3.3 V at L 1, so A1 topped out near 38 dB. At L 4 (VA 6 to 8.6 V) A1 is 43 to 44.5 dB at every corner.
+- **Tail headroom.** Vgs of the pair hardly falls with L, so the headroom under it comes from width. W 40 leaves 0.134 V across the tail at ss_cold, active.
+- **Hold device leakage.** The first hold device (lvt, W 4, L 0.5) leaked 52 nA into GATE at ff_hot, which moved the offset by 11 mV and cost 6 dB of sleep gain. W 16, L 2 leaks 4.2 nA and still holds GATE through the VIN ramp.
+
+## Pass device and Miller network
+
+- **No model for a 2000 um device.** The kit bins on total width and has no bin above 1010 um, so a single instance fails with "could not find a valid modelname". MP is two 1000 um instances.
+- **nfet_01v8 W 4, nf 2 stops with "Dsub negative"** at L 1 and L 0.8. The replica mirror uses L 1.2.
+- **Rz x gm_pass spread at L 0.15.** The short replica diode's g/I falls faster with current than MP's gm/Id, so Rz x gm_pass spread from 1.10 to 2.69 over the corners. At L 0.2 the block bench keeps it within 1.29 to 2.36. In the whole regulator the loop bench reads 1.16 to 2.31 over the three corners at 0 and 85 C, so 85 C in sleep at 20 uA still sits just under 1.2.
+- **Second Rz segment in series.** With the second segment in series in active, Rz x gm_pass reached about 3.0 at 5 mA. It is now a parallel branch connected through a series switch in its channel, with its gate on x at all times.
+
+## Benches
+
+- **A vector lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that made it, so the reference check after `op` was gone once `ac` had run, and psrr printed no figure. The check is now carried across in a control variable.
+- **Ringing read on an overdamped loop.** At active, 0.2 mA, the small-step response never crosses its final value, so the ringing measure failed. It now reports an overshoot of 0 there and gives no damping.
+- **A '*' after a device line is not a comment.** A trailing `* W=100` overrode that device's width. Comments beside devices use `$`.
