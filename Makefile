@@ -1,4 +1,5 @@
 CONFIG := signoff/rufous_rail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc iq loop boot range function loadstep psrr
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -27,11 +28,11 @@ unit: $(PYTHON)
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The pending list is printed whatever the verdict
 test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

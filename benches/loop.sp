@@ -18,7 +18,10 @@ Vinject sense vout dc 0 ac 1
 * Both ends of each load span. Rz is the triode segments (B through its
 * switch) in parallel with the bound, read from the operating point.
 .control
+set wr_singlescale
+set wr_vecnames
 set ranges = ( sleep sleep active active )
+set ends = ( low high low high )
 set actives = ( 0 0 1 1 )
 set loads = ( 20u 200u 200u 5m )
 foreach point 1 2 3 4
@@ -26,7 +29,7 @@ foreach point 1 2 3 4
   alterparam load = $loads[$point]
   reset
   op
-  let ref_mv = v(xdut.xcore.xbias.rsrc) * 1000
+  let rsrc_op = v(xdut.xcore.xbias.rsrc)
   let x_v = v(xdut.xcore.xmiller.x)
   let gm_pass = @m.xdut.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]
   let g_a = @m.xdut.xcore.xmiller.xra1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xmiller.xra2.msky130_fd_pr__pfet_01v8[gds]
@@ -35,26 +38,18 @@ foreach point 1 2 3 4
   let r_bound = @r.xdut.xcore.xmiller.xrbd.rhead[resistance] + @r.xdut.xcore.xmiller.xrbd.rbody[resistance]
   let rz = 1 / (g_a + g_b * g_switch / (g_b + g_switch) + 1 / r_bound)
   let rz_gm = rz * gm_pass
-  set ref_mv = "$&ref_mv"
-  set x_v = "$&x_v"
-  set rz_gm = "$&rz_gm"
+  if rsrc_op > 0.02
+    echo "rz_gm = $&rz_gm"
+    echo "x_v = $&x_v"
+  end
+  set rsrc_op = "$&rsrc_op"
 
   ac dec 20 1 100meg
-  let loop_gain = -v(vout) / v(sense)
-  let gain_db = db(loop_gain)
-  let phase = cph(loop_gain) * 180 / pi
-  meas ac ugf when gain_db=0 fall=1
-  meas ac phase_ugf find phase at=ugf
-  let pm = 180 + phase_ugf
-  let ugf_khz = ugf / 1000
-  let dc_gain_db = gain_db[0]
-  if $ref_mv > 20
-    echo "pm_$ranges[$point] = $&pm"
-    echo "ugf_khz = $&ugf_khz"
-    echo "dc_gain_db = $&dc_gain_db"
-    echo "rz_gm = $rz_gm"
-    echo "x_v = $x_v"
-  end
+  let return_ratio = -v(vout) / v(sense)
+  let t_re = real(return_ratio)
+  let t_im = imag(return_ratio)
+  let rsrc = 0 * t_re + $rsrc_op
+  wrdata loop_$ranges[$point]_$ends[$point].dat t_re t_im rsrc
 end
 .endc
 .end

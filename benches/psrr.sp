@@ -13,18 +13,23 @@ Iload 0 load_bias {load}
 
 * Rejection is taken from the VIN pin to VOUT at both ends of the active span.
 .control
-foreach load 200u 5m
-  alterparam load = $load
+set wr_singlescale
+set wr_vecnames
+set ends = ( low high )
+set loads = ( 200u 5m )
+foreach point 1 2
+  alterparam load = $loads[$point]
   reset
   op
-  let ref_mv = v(xdut.xregulator.xcore.xbias.rsrc) * 1000
-  set ref_mv = "$&ref_mv"
+  let rsrc_op = v(xdut.xregulator.xcore.xbias.rsrc)
+  set rsrc_op = "$&rsrc_op"
   ac dec 20 100 10meg
-  let rejection = db(v(vin)) - db(v(vout))
-  meas ac psrr_at_10k find rejection at=10k
-  if $ref_mv > 20
-    echo "psrr_10k = $&psrr_at_10k"
-  end
+  let vin_re = real(v(vin))
+  let vin_im = imag(v(vin))
+  let vout_re = real(v(vout))
+  let vout_im = imag(v(vout))
+  let rsrc = 0 * vin_re + $rsrc_op
+  wrdata psrr_active_$ends[$point].dat vin_re vin_im vout_re vout_im rsrc
 end
 .endc
 .end

@@ -108,12 +108,12 @@ from ``signoff sim signoff/rufous_rail.toml loop --corner tt --at temp=27``.
      - Loop bench PM / UGF
      - From the ringing
    * - sleep, 20 uA, step 2 uA
-     - 69.3 deg / 21.3 kHz
+     - 69.3 deg / 21.2 kHz
      - 70.8 deg / 21.5 kHz (zeta 0.82, overshoot 1.07%, ring 21.3 kHz)
    * - active, 0.2 mA, step 20 uA
      - 75.9 deg / 112 kHz
      - no turning point past the final value, so no figure
 
-The sleep point agrees within 1.5 degrees and 1%. The active point is
+The sleep point agrees within 1.5 degrees and about 1%. The active point is
 overdamped, which is consistent with its larger margin but gives no number to
 compare.

@@ -241,3 +241,109 @@ def test_ringing_needs_a_step(tmp_path):
     time = grid(200 * MICRO, MICRO)
     path = write_waves(tmp_path / "ringing.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": [0.046] * len(time)})
     assert run("ringing", path, "--edges", "20u") == 1
+
+
+# OPERATING POINTS, GROUND CURRENT, LOOP GAIN, REJECTION
+
+def write_table(path, scale, columns):
+    return write_waves(path, {scale: columns.pop("scale"), **columns})
+
+
+@pytest.mark.parametrize("low, high", [(1.2000, 1.2030), (1.2030, 1.2000)])
+def test_dc_load_regulation_in_either_direction(tmp_path, capsys, low, high):
+    path = write_table(tmp_path / "dc_sleep.dat", "i-sweep", {"scale": [20e-6, 200e-6], "vout": [low, high], "rsrc": [0.047, 0.047]})
+    assert run("dc", path) == 0
+    assert figures(capsys) == {"vout_sleep": pytest.approx([low, high]), "loadreg_sleep": pytest.approx([3.0], rel=1e-4)}
+
+
+def test_dc_refuses_reference_off_and_bad_names(tmp_path):
+    off = write_table(tmp_path / "dc_active.dat", "i-sweep", {"scale": [200e-6, 5e-3], "vout": [1.2, 1.2], "rsrc": [0.047, 0.001]})
+    assert run("dc", off) == 1
+    unnamed = write_table(tmp_path / "dc_idle.dat", "i-sweep", {"scale": [200e-6, 5e-3], "vout": [1.2, 1.2], "rsrc": [0.047, 0.047]})
+    assert run("dc", unnamed) == 1
+    wrong_scale = write_table(tmp_path / "dc_sleep.dat", "time", {"scale": [0.0, 1e-6], "vout": [1.2, 1.2], "rsrc": [0.047, 0.047]})
+    assert run("dc", wrong_scale) == 1
+
+
+def test_ground_current_less_load(tmp_path, capsys):
+    time = grid(60 * MICRO, 0.2 * MICRO)
+    # VIN sources 26.5 uA until 40 us, then 25 uA; the load takes 20 uA of it
+    supply = [-26.5e-6 if t < 40 * MICRO else -25e-6 for t in time]
+    path = write_waves(tmp_path / "iq_sleep.dat", {"time": time, "supply": supply, "drawn": [20e-6] * len(time), "rsrc": [0.047] * len(time)})
+    assert run("iq", path) == 0
+    assert figures(capsys) == {"iq_sleep": pytest.approx([5.0], rel=1e-4)}
+
+
+def test_ground_current_needs_the_reference(tmp_path):
+    time = grid(60 * MICRO, 0.2 * MICRO)
+    path = write_waves(tmp_path / "iq_active.dat", {"time": time, "supply": [-210e-6] * len(time), "drawn": [200e-6] * len(time), "rsrc": [0.0] * len(time)})
+    assert run("iq", path) == 1
+
+
+def return_ratio(crossover, pole, dc_gain=None, points_per_decade=40):
+    """T = wu / s / (1 + s / p2), or with a DC gain a dominant pole in place of the integrator."""
+    frequency = [10 ** (index / points_per_decade) for index in range(0, 8 * points_per_decade + 1)]
+    unity = crossover * math.sqrt(1 + (crossover / pole) ** 2)
+    real, imaginary = [], []
+    for f in frequency:
+        s = 2j * math.pi * f
+        first = unity * 2 * math.pi / s if dc_gain is None else dc_gain / (1 + s * dc_gain / (2 * math.pi * unity))
+        value = first / (1 + s / (2 * math.pi * pole))
+        real.append(value.real)
+        imaginary.append(value.imag)
+    return {"scale": frequency, "t_re": real, "t_im": imaginary, "rsrc": [0.047] * len(frequency)}
+
+
+# An integrator with a second pole at the crossover has 45 degrees, and with the
+# pole at sqrt(3) times the crossover, 60 degrees.
+@pytest.mark.parametrize("pole_ratio, margin", [(1.0, 45.0), (math.sqrt(3), 60.0)])
+def test_loop_margin_of_known_loops(tmp_path, capsys, pole_ratio, margin):
+    crossover = 20e3
+    path = write_table(tmp_path / "loop_sleep_low.dat", "frequency", return_ratio(crossover, crossover * pole_ratio))
+    assert run("loop", path) == 0
+    result = figures(capsys)
+    assert result["pm_sleep"][0] == pytest.approx(margin, abs=0.3)
+    assert result["ugf_khz"][0] == pytest.approx(crossover / 1e3, rel=5e-3)
+
+
+def test_loop_margin_with_dc_gain(tmp_path, capsys):
+    crossover, pole = 100e3, 400e3
+    path = write_table(tmp_path / "loop_active_high.dat", "frequency", return_ratio(crossover, pole, dc_gain=3000.0))
+    assert run("loop", path) == 0
+    result = figures(capsys)
+    expected = 180 - math.degrees(math.atan(crossover / pole)) - 90
+    assert result["pm_active"][0] == pytest.approx(expected, abs=0.3)
+    assert result["dc_gain_db"][0] == pytest.approx(20 * math.log10(3000.0), abs=0.01)
+
+
+def test_loop_refuses_positive_feedback_and_no_gain(tmp_path):
+    inverted = return_ratio(20e3, 20e3)
+    inverted["t_re"] = [-value for value in inverted["t_re"]]
+    inverted["t_im"] = [-value for value in inverted["t_im"]]
+    path = write_table(tmp_path / "loop_sleep_low.dat", "frequency", inverted)
+    assert run("loop", path) == 1
+    weak = return_ratio(20e3, 20e3)
+    weak["t_re"] = [value * 1e-6 for value in weak["t_re"]]
+    weak["t_im"] = [value * 1e-6 for value in weak["t_im"]]
+    path = write_table(tmp_path / "loop_sleep_high.dat", "frequency", weak)
+    assert run("loop", path) == 1
+
+
+def test_rejection_at_10k(tmp_path, capsys):
+    frequency = [10 ** (2 + index / 20) for index in range(0, 101)]
+    # VOUT follows VIN through a first-order high-pass with 1/30 of VIN at 10 kHz
+    gain = [1 / 30 * f / 10e3 / math.sqrt((1 + (f / 10e3) ** 2) / 2) for f in frequency]
+    columns = {"scale": frequency, "vin_re": [1.0] * len(frequency), "vin_im": [0.0] * len(frequency),
+               "vout_re": gain, "vout_im": [0.0] * len(frequency), "rsrc": [0.047] * len(frequency)}
+    path = write_table(tmp_path / "psrr_active_low.dat", "frequency", columns)
+    assert run("psrr", path) == 0
+    assert figures(capsys) == {"psrr_10k": pytest.approx([20 * math.log10(30)], abs=0.02)}
+
+
+def test_minimum_takes_the_deeper_dip_in_either_order(tmp_path, capsys):
+    time = grid(350 * MICRO, 0.5 * MICRO)
+    for first, second in [(0.02, 0.05), (0.05, 0.02)]:
+        vout = [1.2 - (first if 80 * MICRO <= t < 90 * MICRO else second if 150 * MICRO <= t < 160 * MICRO else 0.0) for t in time]
+        path = write_waves(tmp_path / "loadstep.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
+        assert run("loadstep", path, "--edges", "50u,200u") == 0
+        assert figures(capsys)["droop_mv"] == pytest.approx([50.0], rel=1e-4)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transient figures of the rufous-rail benches, read from ngspice wrdata files."""
+"""Figures of the rufous-rail benches, read from the ngspice wrdata files that each deck writes."""
 
 import argparse
 import math
@@ -14,9 +14,9 @@ class MeasureError(Exception):
     pass
 
 
-# WAVEFORM FILES
+# DATA FILES
 
-def read_waves(path):
+def read_waves(path, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -25,8 +25,8 @@ def read_waves(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two samples")
     names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale}")
     columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -39,9 +39,9 @@ def read_waves(path):
             raise MeasureError(f"{path}:{number}: value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = columns[scale]
+    if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return columns
 
 
@@ -151,6 +151,12 @@ def _times(text):
     return result
 
 
+def _reference_on(stem, rsrc):
+    """Every point of an operating-point or small-signal file had the reference running."""
+    if min(rsrc) < REFERENCE_ON_V:
+        raise MeasureError(f"{stem}: reference is off (rsrc {min(rsrc) * 1e3:.1f} mV)")
+
+
 def _reference_running(waves, at):
     rsrc = column(waves, "rsrc")
     level = value_at(waves["time"], rsrc, at)
@@ -160,7 +166,7 @@ def _reference_running(waves, at):
 
 # BENCHES
 
-def boot(waves, args):
+def boot(stem, waves, args):
     """VOUT within 3% of its final value, reference start and lowest VOUT."""
     time, vout, rsrc = waves["time"], column(waves, "vout"), column(waves, "rsrc")
     end = time[-1]
@@ -176,7 +182,7 @@ def boot(waves, args):
     ]
 
 
-def range_change(waves, args):
+def range_change(stem, waves, args):
     """Excursion and 1% settling after each edge of the range bit."""
     time, vout = waves["time"], column(waves, "vout")
     edges = _times(args.edges)
@@ -195,7 +201,7 @@ def range_change(waves, args):
     return figures
 
 
-def function(waves, args):
+def function(stem, waves, args):
     """VOUT error against 1.2 V at each settled point of the sequence."""
     time, vout = waves["time"], column(waves, "vout")
     figures = []
@@ -206,7 +212,7 @@ def function(waves, args):
     return figures
 
 
-def load_step(waves, args):
+def load_step(stem, waves, args):
     """Droop below the level held before the load rises."""
     time, vout = waves["time"], column(waves, "vout")
     rise, fall = _times(args.edges)
@@ -227,7 +233,7 @@ def extrema(time, values, start, stop, reference):
     return turns
 
 
-def ringing(waves, args):
+def ringing(stem, waves, args):
     """Damping and ring frequency after a small load step, read as a second-order loop.
 
     The dip and the first turning point past the final value give the half-period
@@ -264,23 +270,134 @@ def ringing(waves, args):
     ]
 
 
-BENCHES = {"ringing": ringing, "boot": boot, "range": range_change, "function": function, "loadstep": load_step}
+def _range_of(stem):
+    """sleep or active, the second word of a file name such as loop_sleep_low."""
+    words = stem.split("_")
+    if len(words) < 2 or words[1] not in ("sleep", "active"):
+        raise MeasureError(f"{stem}: no range (sleep or active) in the file name")
+    return words[1]
+
+
+def _log_interpolate(frequency, values, at):
+    """values at frequency at, linear in log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep {frequency[0]:g}..{frequency[-1]:g} Hz")
+    for index in range(1, len(frequency)):
+        if frequency[index] >= at:
+            f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+            v0, v1 = values[index - 1], values[index]
+            return v0 + (v1 - v0) * (math.log(at) - f0) / (f1 - f0)
+    return values[-1]
+
+
+def _unwrapped_degrees(real, imaginary):
+    phase = [math.degrees(math.atan2(im, re)) for re, im in zip(real, imaginary)]
+    for index in range(1, len(phase)):
+        while phase[index] - phase[index - 1] > 180:
+            phase[index] -= 360
+        while phase[index] - phase[index - 1] < -180:
+            phase[index] += 360
+    return phase
+
+
+def operating_points(stem, waves, args):
+    """VOUT at both ends of a load span and the change between them."""
+    name = _range_of(stem)
+    vout, rsrc = column(waves, "vout"), column(waves, "rsrc")
+    if len(vout) != 2:
+        raise MeasureError(f"{stem}: {len(vout)} operating points, expected the two ends of the span")
+    _reference_on(stem, rsrc)
+    return [
+        (f"vout_{name}", vout[0]),
+        (f"vout_{name}", vout[1]),
+        (f"loadreg_{name}", abs(vout[1] - vout[0]) * 1e3),
+    ]
+
+
+def ground_current(stem, waves, args):
+    """VIN's current less the load's, averaged over the last args.window seconds, in uA."""
+    name = _range_of(stem)
+    time = waves["time"]
+    stop = time[-1]
+    start = stop - args.window
+    supply = mean(time, column(waves, "supply"), start, stop)
+    drawn = mean(time, column(waves, "drawn"), start, stop)
+    _reference_running(waves, stop)
+    # ngspice counts a source's current into its + node, so VIN's is negative
+    return [(f"iq_{name}", (-supply - drawn) * 1e6)]
+
+
+def loop_gain(stem, waves, args):
+    """Phase margin, unity-gain frequency and DC gain of a return ratio T = t_re + j t_im."""
+    name = _range_of(stem)
+    frequency = waves["frequency"]
+    real, imaginary = column(waves, "t_re"), column(waves, "t_im")
+    _reference_on(stem, column(waves, "rsrc"))
+    gain_db = [10 * math.log10(re * re + im * im) for re, im in zip(real, imaginary)]
+    phase = _unwrapped_degrees(real, imaginary)
+    if not -135 <= phase[0] <= 45:
+        raise MeasureError(f"{stem}: return ratio at {phase[0]:.0f} degrees at {frequency[0]:g} Hz, not negative feedback")
+    if gain_db[0] <= 0:
+        raise MeasureError(f"{stem}: loop gain {gain_db[0]:.1f} dB at {frequency[0]:g} Hz, no crossover")
+    for index in range(1, len(frequency)):
+        if gain_db[index] <= 0:
+            f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+            g0, g1 = gain_db[index - 1], gain_db[index]
+            crossover = math.exp(f0 + (f1 - f0) * g0 / (g0 - g1))
+            break
+    else:
+        raise MeasureError(f"{stem}: loop gain stays above 0 dB up to {frequency[-1]:g} Hz")
+    margin = 180 + _log_interpolate(frequency, phase, crossover)
+    return [
+        (f"pm_{name}", margin),
+        ("ugf_khz", crossover / 1e3),
+        ("dc_gain_db", gain_db[0]),
+    ]
+
+
+def supply_rejection(stem, waves, args):
+    """VIN pin to VOUT rejection at 10 kHz, in dB."""
+    frequency = waves["frequency"]
+    _reference_on(stem, column(waves, "rsrc"))
+    vin = [math.hypot(re, im) for re, im in zip(column(waves, "vin_re"), column(waves, "vin_im"))]
+    vout = [math.hypot(re, im) for re, im in zip(column(waves, "vout_re"), column(waves, "vout_im"))]
+    if min(vout) <= 0 or min(vin) <= 0:
+        raise MeasureError(f"{stem}: zero response")
+    rejection = [20 * math.log10(a / b) for a, b in zip(vin, vout)]
+    return [("psrr_10k", _log_interpolate(frequency, rejection, 10e3))]
+
+
+# bench: (measure, scale column, default files)
+BENCHES = {
+    "dc": (operating_points, "i-sweep", ["dc_sleep.dat", "dc_active.dat"]),
+    "iq": (ground_current, "time", ["iq_sleep.dat", "iq_active.dat"]),
+    "loop": (loop_gain, "frequency", ["loop_sleep_low.dat", "loop_sleep_high.dat", "loop_active_low.dat", "loop_active_high.dat"]),
+    "psrr": (supply_rejection, "frequency", ["psrr_active_low.dat", "psrr_active_high.dat"]),
+    "boot": (boot, "time", ["boot.dat"]),
+    "range": (range_change, "time", ["range.dat"]),
+    "function": (function, "time", ["function.dat"]),
+    "loadstep": (load_step, "time", ["loadstep.dat"]),
+    "ringing": (ringing, "time", ["ringing_sleep.dat", "ringing_active.dat"]),
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--file", action="append", help="wrdata file, repeatable; relative to $SIGNOFF_DIR (default: BENCH.dat)")
+    parser.add_argument("--file", action="append", help="wrdata file, repeatable; relative to $SIGNOFF_DIR (default: the bench's own files)")
     parser.add_argument("--edges", default="", help="event times, comma separated (100u,300u)")
     parser.add_argument("--points", default="", help="settled points, comma separated")
-    parser.add_argument("--final-window", type=float, default=5e-6, help="averaging window in s")
+    parser.add_argument("--final-window", type=float, default=5e-6, help="averaging window before an event, in s")
+    parser.add_argument("--window", type=float, default=20e-6, help="ground-current averaging window, in s")
     args = parser.parse_args(argv)
+    measure, scale, defaults = BENCHES[args.bench]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = [os.path.join(folder, name) for name in (args.file or [f"{args.bench}.dat"])]
+    paths = [os.path.join(folder, name) for name in (args.file or defaults)]
     figures = []
     try:
         for path in paths:
-            figures += BENCHES[args.bench](read_waves(path), args)
+            stem = os.path.splitext(os.path.basename(path))[0]
+            figures += measure(stem, read_waves(path, scale), args)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -77,7 +77,7 @@ make test    # unit tests, the full signoff run at every corner, signoff/pending
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, sizes with their reasons |
-| `benches/` | ngspice testbenches, the shared bench fixture, and `post/measure.py` for transient figures |
+| `benches/` | ngspice testbenches, the shared bench fixture, and `post/measure.py`, which turns each deck's data files into figures |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, with their test inputs in `tests/cases/` |
 | `doc/` | the design review table and the design failures met so far |

@@ -25,6 +25,6 @@ Each entry is a failure met while building the first cut at tt, with its cause a
 
 ## Benches
 
-- **A vector lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that made it, so the reference check after `op` was gone once `ac` had run, and psrr printed no figure. The check is now carried across in a control variable.
+- **A vector lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that made it, so the reference check after `op` was gone once `ac` had run, and psrr printed no figure. The operating-point value is now carried into the small-signal data file as a column, and `measure.py` checks it.
 - **Ringing read on an overdamped loop.** At active, 0.2 mA, the small-step response never crosses its final value, so the ringing measure failed. It now reports an overshoot of 0 there and gives no damping.
 - **A '*' after a device line is not a comment.** A trailing `* W=100` overrode that device's width. Comments beside devices use `$`.
