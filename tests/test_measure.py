@@ -347,3 +347,10 @@ def test_minimum_takes_the_deeper_dip_in_either_order(tmp_path, capsys):
         path = write_waves(tmp_path / "loadstep.dat", {"time": time, "vout": vout, "rsrc": [0.046] * len(time)})
         assert run("loadstep", path, "--edges", "50u,200u") == 0
         assert figures(capsys)["droop_mv"] == pytest.approx([50.0], rel=1e-4)
+
+
+def test_load_step_needs_both_edges_inside_the_run(tmp_path):
+    time = grid(100 * MICRO, MICRO)
+    path = write_waves(tmp_path / "loadstep.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": [0.046] * len(time)})
+    assert run("loadstep", path, "--edges", "50u,200u") == 1
+    assert run("loadstep", path, "--edges", "50u") == 1

@@ -151,6 +151,13 @@ def _times(text):
     return result
 
 
+def _edges(args, count):
+    edges = _times(args.edges)
+    if len(edges) != count:
+        raise MeasureError(f"--edges gives {len(edges)} times, expected {count}")
+    return edges
+
+
 def _reference_on(stem, rsrc):
     """Every point of an operating-point or small-signal file had the reference running."""
     if min(rsrc) < REFERENCE_ON_V:
@@ -215,11 +222,11 @@ def function(stem, waves, args):
 def load_step(stem, waves, args):
     """Droop below the level held before the load rises."""
     time, vout = waves["time"], column(waves, "vout")
-    rise, fall = _times(args.edges)
+    rise, fall = _edges(args, 2)
     _reference_running(waves, rise)
     before = mean(time, vout, rise - args.final_window, rise)
     droop = before - minimum(time, vout, rise, fall)
-    peak = max(value for t, value in zip(time, vout) if t >= fall) - before
+    peak = max(value for _, value in _segment(time, vout, fall, time[-1])) - before
     return [("droop_mv", droop * 1e3), ("overshoot_mv", peak * 1e3)]
 
 
@@ -242,7 +249,7 @@ def ringing(stem, waves, args):
     overshoot alone (0), because an overdamped loop has no ring to read.
     """
     time, vout = waves["time"], column(waves, "vout")
-    (step,) = _times(args.edges)
+    (step,) = _edges(args, 1)
     _reference_running(waves, step)
     end = time[-1]
     final = mean(time, vout, end - args.final_window, end)

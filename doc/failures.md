@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut at tt, with its cause and the fix that is now in the design. Figures are from block benches on the schematic unless a signoff bench is named.
+Each entry is a failure met while building the first cut at tt, with its cause and the fix that is now in the design. Figures come from the schematic. Those in the block sections are from the block testbenches run while sizing, which are not kept in the tree, and the rest from the signoff benches named beside them.
 
 ## Bias
 
