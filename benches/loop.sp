@@ -15,8 +15,8 @@ Iload 0 load_bias {load}
 * stays in the loop. The DC loop is closed through the source.
 Vinject sense vout dc 0 ac 1
 
-* Both ends of each load span. Rz is the triode segments (B through its
-* switch) in parallel with the bound, read from the operating point.
+* Both ends of each load span. The operating point's pass gm, triode
+* conductances and bound go into the data file as constant columns.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,20 +36,27 @@ foreach point 1 2 3 4
   let g_b = @m.xdut.xcore.xmiller.xrb.msky130_fd_pr__pfet_01v8[gds]
   let g_switch = @m.xdut.xcore.xmiller.xsw.msky130_fd_pr__pfet_01v8[gds]
   let r_bound = @r.xdut.xcore.xmiller.xrbd.rhead[resistance] + @r.xdut.xcore.xmiller.xrbd.rbody[resistance]
-  let rz = 1 / (g_a + g_b * g_switch / (g_b + g_switch) + 1 / r_bound)
-  let rz_gm = rz * gm_pass
-  if rsrc_op > 0.02
-    echo "rz_gm = $&rz_gm"
-    echo "x_v = $&x_v"
-  end
   set rsrc_op = "$&rsrc_op"
+  set x_v = "$&x_v"
+  set gm_pass = "$&gm_pass"
+  set g_a = "$&g_a"
+  set g_b = "$&g_b"
+  set g_switch = "$&g_switch"
+  set r_bound = "$&r_bound"
 
   ac dec 20 1 100meg
   let return_ratio = -v(vout) / v(sense)
   let t_re = real(return_ratio)
   let t_im = imag(return_ratio)
-  let rsrc = 0 * t_re + $rsrc_op
-  wrdata loop_$ranges[$point]_$ends[$point].dat t_re t_im rsrc
+  let zero = 0 * t_re
+  let rsrc = zero + $rsrc_op
+  let x_v = zero + $x_v
+  let gm_pass = zero + $gm_pass
+  let g_a = zero + $g_a
+  let g_b = zero + $g_b
+  let g_switch = zero + $g_switch
+  let r_bound = zero + $r_bound
+  wrdata loop_$ranges[$point]_$ends[$point].dat t_re t_im rsrc x_v gm_pass g_a g_b g_switch r_bound
 end
 .endc
 .end

@@ -291,7 +291,8 @@ def return_ratio(crossover, pole, dc_gain=None, points_per_decade=40):
         value = first / (1 + s / (2 * math.pi * pole))
         real.append(value.real)
         imaginary.append(value.imag)
-    return {"scale": frequency, "t_re": real, "t_im": imaginary, "rsrc": [0.047] * len(frequency)}
+    constant = {"rsrc": 0.047, "x_v": 0.33, "gm_pass": 3e-3, "g_a": 1e-3, "g_b": 2e-3, "g_switch": 2e-3, "r_bound": 15e3}
+    return {"scale": frequency, "t_re": real, "t_im": imaginary, **{name: [value] * len(frequency) for name, value in constant.items()}}
 
 
 # An integrator with a second pole at the crossover has 45 degrees, and with the
@@ -314,6 +315,23 @@ def test_loop_margin_with_dc_gain(tmp_path, capsys):
     expected = 180 - math.degrees(math.atan(crossover / pole)) - 90
     assert result["pm_active"][0] == pytest.approx(expected, abs=0.3)
     assert result["dc_gain_db"][0] == pytest.approx(20 * math.log10(3000.0), abs=0.01)
+
+
+def test_rz_gm_of_known_network(tmp_path, capsys):
+    # A 1 mS, B 2 mS behind a 2 mS switch (1 mS), bound 15 kOhm: Rz = 1 / (2 mS + 66.7 uS)
+    path = write_table(tmp_path / "loop_active_low.dat", "frequency", return_ratio(20e3, 40e3))
+    assert run("loop", path) == 0
+    result = figures(capsys)
+    assert result["rz_gm"][0] == pytest.approx(3e-3 / (2e-3 + 1 / 15e3), rel=1e-4)
+    assert result["x_v"][0] == pytest.approx(0.33)
+
+
+def test_rz_gm_with_switch_open(tmp_path, capsys):
+    columns = return_ratio(20e3, 40e3)
+    columns["g_switch"] = [0.0] * len(columns["scale"])
+    path = write_table(tmp_path / "loop_sleep_low.dat", "frequency", columns)
+    assert run("loop", path) == 0
+    assert figures(capsys)["rz_gm"][0] == pytest.approx(3e-3 / (1e-3 + 1 / 15e3), rel=1e-4)
 
 
 def test_loop_refuses_positive_feedback_and_no_gain(tmp_path):

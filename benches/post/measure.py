@@ -359,7 +359,19 @@ def loop_gain(stem, waves, args):
         (f"pm_{name}", margin),
         ("ugf_khz", crossover / 1e3),
         ("dc_gain_db", gain_db[0]),
+        ("rz_gm", nulling_resistance(waves) * column(waves, "gm_pass")[0]),
+        ("x_v", column(waves, "x_v")[0]),
     ]
+
+
+def nulling_resistance(waves):
+    """Segment A, segment B in series with its switch, and the bound, all in parallel."""
+    g_a, g_b, g_switch = (column(waves, name)[0] for name in ("g_a", "g_b", "g_switch"))
+    r_bound = column(waves, "r_bound")[0]
+    if min(g_a, g_b, g_switch) < 0 or r_bound <= 0:
+        raise MeasureError("negative conductance or bound in the nulling resistor")
+    branch = g_b * g_switch / (g_b + g_switch) if g_b + g_switch > 0 else 0.0
+    return 1 / (g_a + branch + 1 / r_bound)
 
 
 def supply_rejection(stem, waves, args):
