@@ -28,7 +28,7 @@ unit: $(PYTHON)
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # The pending list is printed whatever the verdict
 test: unit

@@ -19,6 +19,8 @@ Istep vout 0 PWL(0 0 50u 0 50.01u {step})
 
 .save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
 .control
+set wr_singlescale
+set wr_vecnames
 set names = ( sleep active )
 set actives = ( 0 1 )
 set loads = ( 20u 200u )
@@ -31,8 +33,6 @@ foreach point 1 2
   tran 0.02u 600u 0 0.05u
   let vout = v(vout)
   let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
-  set wr_singlescale
-  set wr_vecnames
   wrdata ringing_$names[$point].dat vout rsrc
 end
 .endc

@@ -289,12 +289,7 @@ def _log_interpolate(frequency, values, at):
     """values at frequency at, linear in log frequency."""
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the sweep {frequency[0]:g}..{frequency[-1]:g} Hz")
-    for index in range(1, len(frequency)):
-        if frequency[index] >= at:
-            f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
-            v0, v1 = values[index - 1], values[index]
-            return v0 + (v1 - v0) * (math.log(at) - f0) / (f1 - f0)
-    return values[-1]
+    return value_at([math.log(f) for f in frequency], values, math.log(at))
 
 
 def _unwrapped_degrees(real, imaginary):
