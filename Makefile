@@ -3,8 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc iq loop boot range function loadstep psrr
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# The layout scripts need the klayout module: $(PYTHON_EXE) where it has one, else the venv's
+KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+CORE_GDS := build/gds/ldo_core.gds
 
-.PHONY: all sim ringing unit signoff test clean
+.PHONY: all sim ringing unit layout signoff test crossings clean
 
 all: sim
 
@@ -12,15 +15,29 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet pytest
 
+$(VENV)/klayout.stamp: | $(PYTHON)
+	$(KLAYOUT_PYTHON) -c 'import klayout.db, klayout.lay' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+	touch $@
+
+# The drawn core; the GDS is built, never committed
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/*.py $(VENV)/klayout.stamp
+	$(KLAYOUT_PYTHON) layout/ldo_core.py $@
+
+# Generated picture of the drawn core for the README and datasheet
+doc/img/ldo_core_layout.png: $(CORE_GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@ 900
+
 # Every bench at the typical corner, with its rows' mismatch and sweep points
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # Loop bench against the ringing of a small closed-loop load step, at tt
-ringing:
+ringing: layout
 	signoff sim $(CONFIG) ringing --corner tt
 
 unit: $(PYTHON)
@@ -31,9 +48,26 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # The pending list is printed whatever the verdict
-test: unit
+test: unit layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Shortest bench of each block at the corner crossings, outside CI. Every run
+# goes on to the end, and a missed row or a failed run makes the target fail.
+crossings: CROSSINGS := characterisation/crossings.toml
+crossings: CORNERS := ss_1v62_0c ff_1v62_85c_passives_low ss_1v62_85c_passives_low ff_1v98_0c_passives_high \
+	sf_1v62_0c sf_1v62_85c sf_1v98_0c sf_1v98_85c fs_1v62_0c fs_1v62_85c fs_1v98_0c fs_1v98_85c
+crossings:
+	@mkdir -p build/crossings; rm -f build/crossings/*.log; failed=""; \
+	for corner in $(CORNERS); do \
+	  for bench in dc loop boot range; do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 >$$log 2>&1 || failed="$$failed $$bench/$$corner"; \
+	    grep '^row ' $$log || cat $$log; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== missed rows or failed runs:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

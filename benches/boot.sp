@@ -7,15 +7,17 @@ Rufous-rail cold boot, sleep range, 20 uA
 Vin vin_source 0 PWL(0 0 10u {vdd})
 Vrange range_source 0 0
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias 20u
 
-.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.save v(vout) v(xcore.xbias.rsrc)
 .control
 tran 0.1u 400u 0 0.2u uic
 let vout = v(vout)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let rsrc = v(xcore.xbias.rsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata boot.dat vout rsrc

@@ -7,7 +7,9 @@ Rufous-rail operating points at both ends of each load span
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias 20u
 
@@ -18,14 +20,14 @@ set wr_singlescale
 set wr_vecnames
 dc Iload 20u 200u 180u
 let vout = v(vout)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let rsrc = v(xcore.xbias.rsrc)
 wrdata dc_sleep.dat vout rsrc
 
 alterparam active=1
 reset
 dc Iload 200u 5m 4.8m
 let vout = v(vout)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let rsrc = v(xcore.xbias.rsrc)
 wrdata dc_active.dat vout rsrc
 .endc
 .end

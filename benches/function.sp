@@ -9,15 +9,17 @@ Rufous-rail whole function through boot, load steps and both range changes
 Vin vin_source 0 PWL(0 0 10u {vdd})
 Vrange range_source 0 PWL(0 0 400u 0 400.02u {vdd} 700u {vdd} 700.02u 0)
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias PWL(0 20u 300u 20u 305u 200u 500u 200u 505u 5m 600u 5m 605u 200u 800u 200u 805u 20u)
 
-.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.save v(vout) v(xcore.xbias.rsrc)
 .control
 tran 0.1u 900u 0 0.2u uic
 let vout = v(vout)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let rsrc = v(xcore.xbias.rsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat vout rsrc

@@ -7,13 +7,15 @@ Rufous-rail ground current at each range's minimum load
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 
 * Ground current comes from a transient, because an operating point can hide
 * a wrong state. measure.py averages the last 20 us.
-.save i(vin) i(v.xload.vsense) v(xdut.xregulator.xcore.xbias.rsrc)
+.save i(vin) i(v.xload.vsense) v(xcore.xbias.rsrc)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,7 +29,7 @@ foreach point 1 2
   tran 0.2u 60u
   let supply = i(vin)
   let drawn = i(v.xload.vsense)
-  let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+  let rsrc = v(xcore.xbias.rsrc)
   wrdata iq_$ranges[$point].dat supply drawn rsrc
 end
 .endc

@@ -6,15 +6,17 @@ Rufous-rail active load step, 0.2 to 5 mA with 50 us edges
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias PWL(0 200u 50u 200u 100u 5m 200u 5m 250u 200u)
 
-.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.save v(vout) v(xcore.xbias.rsrc)
 .control
 tran 0.1u 350u 0 0.2u
 let vout = v(vout)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let rsrc = v(xcore.xbias.rsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata loadstep.dat vout rsrc

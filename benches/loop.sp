@@ -7,7 +7,8 @@ Rufous-rail loop gain, broken between VOUT and the top of the divider
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range sense ldo_regulator
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb sense ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 
@@ -15,8 +16,27 @@ Iload 0 load_bias {load}
 * stays in the loop. The DC loop is closed through the source.
 Vinject sense vout dc 0 ac 1
 
-* Both ends of each load span. The operating point's pass gm, triode
-* conductances and bound go into the data file as constant columns.
+* REFERENCE CC
+* The kit's cap_mim_m3_1 at this corner, twelve 30 um plates as in ldo_miller.
+* Rz comes from the time constant of the Miller branch over this Cc, because the
+* extracted core has no device names to read Rz from. It must follow ldo_miller.
+Vcref cref 0 dc 0 ac 1
+XCREF1 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF2 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF3 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF4 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF5 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF6 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF7 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF8 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF9 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF10 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF11 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCREF12 cref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* Both ends of each load span. The operating point's pass gm and replica node
+* go into the data file as constant columns, with the Miller branch ratio
+* (mid - vout) / (gate - vout) and the reference Cc's current.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -29,34 +49,27 @@ foreach point 1 2 3 4
   alterparam load = $loads[$point]
   reset
   op
-  let rsrc_op = v(xdut.xcore.xbias.rsrc)
-  let x_v = v(xdut.xcore.xmiller.x)
-  let gm_pass = @m.xdut.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]
-  let g_a = @m.xdut.xcore.xmiller.xra1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xmiller.xra2.msky130_fd_pr__pfet_01v8[gds]
-  let g_b = @m.xdut.xcore.xmiller.xrb.msky130_fd_pr__pfet_01v8[gds]
-  let g_switch = @m.xdut.xcore.xmiller.xsw.msky130_fd_pr__pfet_01v8[gds]
-  let r_bound = @r.xdut.xcore.xmiller.xrbd.rhead[resistance] + @r.xdut.xcore.xmiller.xrbd.rbody[resistance]
+  let rsrc_op = v(xcore.xbias.rsrc)
+  let x_v = v(xcore.xmiller.x)
+  let gm_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]
   set rsrc_op = "$&rsrc_op"
   set x_v = "$&x_v"
   set gm_pass = "$&gm_pass"
-  set g_a = "$&g_a"
-  set g_b = "$&g_b"
-  set g_switch = "$&g_switch"
-  set r_bound = "$&r_bound"
 
   ac dec 20 1 100meg
   let return_ratio = -v(vout) / v(sense)
   let t_re = real(return_ratio)
   let t_im = imag(return_ratio)
+  let branch = (v(xcore.xmiller.mid) - v(vout)) / (v(gate) - v(vout))
+  let m_re = real(branch)
+  let m_im = imag(branch)
+  let cref_re = real(i(vcref))
+  let cref_im = imag(i(vcref))
   let zero = 0 * t_re
   let rsrc = zero + $rsrc_op
   let x_v = zero + $x_v
   let gm_pass = zero + $gm_pass
-  let g_a = zero + $g_a
-  let g_b = zero + $g_b
-  let g_switch = zero + $g_switch
-  let r_bound = zero + $r_bound
-  wrdata loop_$ranges[$point]_$ends[$point].dat t_re t_im rsrc x_v gm_pass g_a g_b g_switch r_bound
+  wrdata loop_$ranges[$point]_$ends[$point].dat t_re t_im m_re m_im cref_re cref_im rsrc x_v gm_pass
 end
 .endc
 .end

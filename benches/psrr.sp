@@ -7,7 +7,9 @@ Rufous-rail supply rejection in the active range
 Vin vin_source 0 {vdd} ac 1
 Vrange range_source 0 {vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 
@@ -21,7 +23,7 @@ foreach point 1 2
   alterparam load = $loads[$point]
   reset
   op
-  let rsrc_op = v(xdut.xregulator.xcore.xbias.rsrc)
+  let rsrc_op = v(xcore.xbias.rsrc)
   set rsrc_op = "$&rsrc_op"
   ac dec 20 100 10meg
   let vin_re = real(v(vin))

@@ -7,16 +7,18 @@ Rufous-rail range change at 200 uA
 Vin vin_source 0 {vdd}
 Vrange range_source 0 PWL(0 0 100u 0 100.02u {vdd} 250u {vdd} 250.02u 0)
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias 200u
 
-.save v(vout) v(xdut.xregulator.xcore.xmiller.x) v(xdut.xregulator.xcore.xbias.rsrc)
+.save v(vout) v(xcore.xmiller.x) v(xcore.xbias.rsrc)
 .control
 tran 0.05u 400u 0 0.1u
 let vout = v(vout)
-let x = v(xdut.xregulator.xcore.xmiller.x)
-let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+let x = v(xcore.xmiller.x)
+let rsrc = v(xcore.xbias.rsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata range.dat vout x rsrc

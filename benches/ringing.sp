@@ -7,7 +7,9 @@ Rufous-rail closed-loop ringing after a small load step, against the loop bench
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xdut vin vout 0 vref range rufous_rail
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 
@@ -17,7 +19,7 @@ Iload 0 load_bias {load}
 Istep vout 0 PWL(0 0 50u 0 50.01u {step})
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 
-.save v(vout) v(xdut.xregulator.xcore.xbias.rsrc)
+.save v(vout) v(xcore.xbias.rsrc)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,7 +34,7 @@ foreach point 1 2
   reset
   tran 0.02u 600u 0 0.05u
   let vout = v(vout)
-  let rsrc = v(xdut.xregulator.xcore.xbias.rsrc)
+  let rsrc = v(xcore.xbias.rsrc)
   wrdata ringing_$names[$point].dat vout rsrc
 end
 .endc

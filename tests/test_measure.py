@@ -123,9 +123,24 @@ def test_boot_figures(tmp_path, capsys):
     assert result["vout_min"][0] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_boot_fails_with_reference_off(tmp_path):
+def test_boot_of_a_reference_that_never_starts(tmp_path, capsys):
+    time = grid(400 * MICRO, MICRO)
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [0.3] * len(time), "rsrc": [0.001] * len(time)})
+    assert run("boot", path) == 0
+    assert figures(capsys) == {"ref_on_us": pytest.approx([400.0])}
+
+
+def test_boot_of_a_reference_that_stops(tmp_path, capsys):
+    time = grid(400 * MICRO, MICRO)
+    rsrc = [0.046 if t < 200 * MICRO else 0.0 for t in time]
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": rsrc})
+    assert run("boot", path) == 0
+    assert figures(capsys) == {"ref_on_us": pytest.approx([400.0])}
+
+
+def test_boot_refuses_a_missing_column(tmp_path):
     time = grid(100 * MICRO, MICRO)
-    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [1.2] * len(time), "rsrc": [0.001] * len(time)})
+    path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [1.2] * len(time)})
     assert run("boot", path) == 1
 
 
@@ -291,8 +306,23 @@ def return_ratio(crossover, pole, dc_gain=None, points_per_decade=40):
         value = first / (1 + s / (2 * math.pi * pole))
         real.append(value.real)
         imaginary.append(value.imag)
-    constant = {"rsrc": 0.047, "x_v": 0.33, "gm_pass": 3e-3, "g_a": 1e-3, "g_b": 2e-3, "g_switch": 2e-3, "r_bound": 15e3}
-    return {"scale": frequency, "t_re": real, "t_im": imaginary, **{name: [value] * len(frequency) for name, value in constant.items()}}
+    constant = {"rsrc": 0.047, "x_v": 0.33, "gm_pass": 3e-3}
+    columns = {"scale": frequency, "t_re": real, "t_im": imaginary, **{name: [value] * len(frequency) for name, value in constant.items()}}
+    columns.update(miller_branch(frequency, 500.0, 20e-12))
+    return columns
+
+
+def miller_branch(frequency, rz, cc):
+    """Ratio (mid - vout) / (gate - vout) of Cc in series with Rz, and the reference Cc's current."""
+    columns = {"m_re": [], "m_im": [], "cref_re": [], "cref_im": []}
+    for f in frequency:
+        s = 2j * math.pi * f
+        ratio = s * rz * cc / (1 + s * rz * cc)
+        columns["m_re"].append(ratio.real)
+        columns["m_im"].append(ratio.imag)
+        columns["cref_re"].append(0.0)
+        columns["cref_im"].append(-(s * cc).imag)
+    return columns
 
 
 # An integrator with a second pole at the crossover has 45 degrees, and with the
@@ -318,20 +348,36 @@ def test_loop_margin_with_dc_gain(tmp_path, capsys):
 
 
 def test_rz_gm_of_known_network(tmp_path, capsys):
-    # A 1 mS, B 2 mS behind a 2 mS switch (1 mS), bound 15 kOhm: Rz = 1 / (2 mS + 66.7 uS)
+    # Rz 500 Ohm against Cc 20 pF, gm_pass 3 mS
     path = write_table(tmp_path / "loop_active_low.dat", "frequency", return_ratio(20e3, 40e3))
     assert run("loop", path) == 0
     result = figures(capsys)
-    assert result["rz_gm"][0] == pytest.approx(3e-3 / (2e-3 + 1 / 15e3), rel=1e-4)
+    assert result["rz_gm"][0] == pytest.approx(1.5, rel=1e-3)
     assert result["x_v"][0] == pytest.approx(0.33)
 
 
-def test_rz_gm_with_switch_open(tmp_path, capsys):
+@pytest.mark.parametrize("rz, cc", [(2500.0, 21.8e-12), (25.0, 18e-12)])
+def test_rz_gm_over_the_span(tmp_path, capsys, rz, cc):
     columns = return_ratio(20e3, 40e3)
-    columns["g_switch"] = [0.0] * len(columns["scale"])
+    columns.update(miller_branch(columns["scale"], rz, cc))
     path = write_table(tmp_path / "loop_sleep_low.dat", "frequency", columns)
     assert run("loop", path) == 0
-    assert figures(capsys)["rz_gm"][0] == pytest.approx(3e-3 / (1e-3 + 1 / 15e3), rel=1e-4)
+    assert figures(capsys)["rz_gm"][0] == pytest.approx(rz * 3e-3, rel=1e-3)
+
+
+def test_rz_refuses_swapped_branch_and_missing_reference(tmp_path):
+    swapped = return_ratio(20e3, 40e3)
+    swapped["m_im"] = [-value for value in swapped["m_im"]]
+    path = write_table(tmp_path / "loop_sleep_low.dat", "frequency", swapped)
+    assert run("loop", path) == 1
+    uncharged = return_ratio(20e3, 40e3)
+    uncharged["cref_im"] = [0.0] * len(uncharged["scale"])
+    path = write_table(tmp_path / "loop_sleep_high.dat", "frequency", uncharged)
+    assert run("loop", path) == 1
+    missing = return_ratio(20e3, 40e3)
+    del missing["m_re"]
+    path = write_table(tmp_path / "loop_active_low.dat", "frequency", missing)
+    assert run("loop", path) == 1
 
 
 def test_loop_refuses_positive_feedback_and_no_gain(tmp_path):

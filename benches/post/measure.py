@@ -174,11 +174,17 @@ def _reference_running(waves, at):
 # BENCHES
 
 def boot(stem, waves, args):
-    """VOUT within 3% of its final value, reference start and lowest VOUT."""
+    """VOUT within 3% of its final value, reference start and lowest VOUT.
+
+    A reference still off at the end of the run gives the run's length as
+    ref_on_us, a lower bound, and no VOUT figure, since VOUT has no final value.
+    """
     time, vout, rsrc = waves["time"], column(waves, "vout"), column(waves, "rsrc")
     end = time[-1]
     final = mean(time, vout, end - args.final_window, end)
-    _reference_running(waves, end)
+    if value_at(time, rsrc, end) < REFERENCE_ON_V:
+        print(f"measure boot: reference still off at {end:g} s", file=sys.stderr)
+        return [("ref_on_us", (end - time[0]) * 1e6)]
     rsrc_final = mean(time, rsrc, end - args.final_window, end)
     return [
         ("settle_us", settle_time(time, vout, time[0], end, final, 0.03 * final) * 1e6),
@@ -359,14 +365,27 @@ def loop_gain(stem, waves, args):
     ]
 
 
+BRANCH_HZ = 1e6  # well under the parasitic pole of mid, well over the loop's crossover
+
+
 def nulling_resistance(waves):
-    """Segment A, segment B in series with its switch, and the bound, all in parallel."""
-    g_a, g_b, g_switch = (column(waves, name)[0] for name in ("g_a", "g_b", "g_switch"))
-    r_bound = column(waves, "r_bound")[0]
-    if min(g_a, g_b, g_switch) < 0 or r_bound <= 0:
-        raise MeasureError("negative conductance or bound in the nulling resistor")
-    branch = g_b * g_switch / (g_b + g_switch) if g_b + g_switch > 0 else 0.0
-    return 1 / (g_a + branch + 1 / r_bound)
+    """Rz, bound included, from the Miller branch at BRANCH_HZ.
+
+    The branch is Cc in series with Rz, so r = (mid - vout) / (gate - vout) is
+    jwRzCc / (1 + jwRzCc), and Cc is the bench's reference capacitor, whose
+    source current is -jwCc per volt.
+    """
+    frequency = waves["frequency"]
+    omega = 2 * math.pi * BRANCH_HZ
+    ratio = complex(_log_interpolate(frequency, column(waves, "m_re"), BRANCH_HZ),
+                    _log_interpolate(frequency, column(waves, "m_im"), BRANCH_HZ))
+    capacitance = -_log_interpolate(frequency, column(waves, "cref_im"), BRANCH_HZ) / omega
+    if ratio == 0 or capacitance <= 0:
+        raise MeasureError("no Miller branch signal or no reference capacitance")
+    reactance = (1 / ratio - 1).imag
+    if reactance >= 0:
+        raise MeasureError("Miller branch ratio is not a series RC")
+    return -1 / (omega * reactance) / capacitance
 
 
 def supply_rejection(stem, waves, args):
@@ -385,6 +404,7 @@ def supply_rejection(stem, waves, args):
 BENCHES = {
     "dc": (operating_points, "i-sweep", ["dc_sleep.dat", "dc_active.dat"]),
     "iq": (ground_current, "time", ["iq_sleep.dat", "iq_active.dat"]),
+    "core": (ground_current, "time", ["iq_sleep.dat"]),
     "loop": (loop_gain, "frequency", ["loop_sleep_low.dat", "loop_sleep_high.dat", "loop_active_low.dat", "loop_active_high.dat"]),
     "psrr": (supply_rejection, "frequency", ["psrr_active_low.dat", "psrr_active_high.dat"]),
     "boot": (boot, "time", ["boot.dat"]),

@@ -1,0 +1,147 @@
+# Corner crossings
+
+Rufous-rail is signed off at tt, ss_cold and ff_hot. In those corners process, VIN, temperature and the passives move together, so slow transistors always meet a low supply, cold and high res_high_po and MIM values, and fast transistors the opposite. A block can fail where these pull against each other instead. Before the corners count as closed, we run each block's shortest testbench once at the crossings that the specification's ranges allow.
+
+These runs are kept out of CI, because CI runs every configuration in signoff/. The crossings are defined in characterisation/crossings.toml. It includes the locked limits unchanged (every row and the three sign-off corners) and the same library and bench entries as signoff/rufous_rail.toml for the four benches used here.
+
+## Corners
+
+| Corner | Process | VIN (V) | Temperature (C) | res, cap | Crossing |
+|---|---|---|---|---|---|
+| ss_1v62_0c | ss | 1.62 | 0 | nominal | slow and cold |
+| ff_1v62_85c_passives_low | ff | 1.62 | 85 | low | fast and hot at low supply |
+| ss_1v62_85c_passives_low | ss | 1.62 | 85 | low | passives against transistors |
+| ff_1v98_0c_passives_high | ff | 1.98 | 0 | high | passives against transistors |
+| sf_1v62_0c, sf_1v62_85c, sf_1v98_0c, sf_1v98_85c | sf | 1.62, 1.98 | 0, 85 | nominal | skew at both VIN and temperature ends |
+| fs_1v62_0c, fs_1v62_85c, fs_1v98_0c, fs_1v98_85c | fs | 1.62, 1.98 | 0, 85 | nominal | skew at both VIN and temperature ends |
+
+Slow transistors with low passives are the hard case for stability. Low res_high_po raises the beta-multiplier current and with it the amplifier gm, and low MIM shrinks Cc, so the crossover moves out (149 kHz here against 116 kHz at ss_1v62_0c). We placed this corner at 1.62 V, where the pass device and the amplifier output have the least headroom, and at 85 C, where each crossing has its lowest phase margin. It does give the lowest phase margin of the crossings.
+
+Note that 1.62 V is not the worst supply for every figure at this corner. A side run at both supply ends reads the phase margin about 1 degree lower at 1.98 V (65.0 degrees in sleep, 70.1 in active), because the loop gain and crossover rise with VIN. Range deviation is also slightly higher there (27.9 mV), while load regulation and boot are worse at 1.62 V. Both supplies meet every row. The side run was made for each of the four benches with:
+
+```
+signoff sim characterisation/crossings.toml BENCH --corner ss_1v62_85c_passives_low --samples 0 --at vdd=1.62,1.98
+```
+
+Some rows carry their own conditions, which apply at every corner:
+
+- sleep_vout runs at VIN 1.62 and 1.98 V and at 0 and 85 C whatever the corner's VIN and temperature. All four sf corners therefore give the same sleep_vout, and so do the four fs corners.
+- sleep_pm and active_pm run at 0 and 85 C, so the corner's temperature never reaches the loop bench. The 0 C and 85 C corners of each skew and supply give the same loop figures.
+- Load regulation, boot and range change run at the corner's own VIN and temperature.
+
+## Running
+
+`make crossings` runs the four benches below at each of the 12 corners, one run after another, with
+
+```
+signoff sim characterisation/crossings.toml BENCH --corner CORNER --samples 0
+```
+
+| Bench | Blocks | Rows |
+|---|---|---|
+| dc | error amplifier, divider, pass device | sleep_vout, sleep_load_regulation, active_load_regulation |
+| loop | Miller network | sleep_pm, active_pm (also prints rz_gm and x_v) |
+| boot | bias | reference_startup, cold_boot |
+| range | range switch, Rz segment B | range_change_deviation, range_change_settling |
+
+Each run's output goes to build/crossings/BENCH.CORNER.log, and the target prints the row lines that signoff prints. Every run goes on to the end. A run that signoff ends with a non-zero status, which is a missed row or a run that failed, is named at the end and makes the target exit 1. The 48 runs take 2 minutes on this machine.
+
+Not run at the crossings:
+
+- sleep_vout_mismatch, which `--samples 0` leaves out. It keeps its three corners in CI.
+- The iq, function, loadstep and psrr benches. Ground current is specified at tt only.
+- model_ugf, whose bench is not built yet.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), printed by `make crossings` on the circuits of commit 08b6e60. Each cell is the worst value of the row at that corner over the row's own points. All 48 runs completed, and no row was missed at any crossing.
+
+### dc
+
+| Corner | sleep_vout (V), lowest to highest | sleep_load_regulation (mV) | active_load_regulation (mV) |
+|---|---|---|---|
+| ss_1v62_0c | 1.2013 to 1.2036 | 1.71 | 2.67 |
+| ff_1v62_85c_passives_low | 1.2011 to 1.2035 | 2.01 | 3.00 |
+| ss_1v62_85c_passives_low | 1.2014 to 1.2038 | 1.95 | 3.00 |
+| ff_1v98_0c_passives_high | 1.2005 to 1.2033 | 1.62 | 2.50 |
+| sf_1v62_0c | 1.2013 to 1.2036 | 1.73 | 2.70 |
+| sf_1v62_85c | 1.2013 to 1.2036 | 1.97 | 3.06 |
+| sf_1v98_0c | 1.2013 to 1.2036 | 1.63 | 2.50 |
+| sf_1v98_85c | 1.2013 to 1.2036 | 1.87 | 2.90 |
+| fs_1v62_0c | 1.1976 to 1.2034 | 1.70 | 2.62 |
+| fs_1v62_85c | 1.1976 to 1.2034 | 2.10 | 3.07 |
+| fs_1v98_0c | 1.1976 to 1.2034 | 1.61 | 2.48 |
+| fs_1v98_85c | 1.1976 to 1.2034 | 2.00 | 2.94 |
+
+### loop
+
+Phase margin is the lowest over both load ends and both temperatures. rz_gm is Rz times gm_pass over the same points, x_v is the lowest replica gate voltage and UGF the highest crossover.
+
+| Corner | sleep_pm (deg) | active_pm (deg) | rz_gm | x_v (V) | UGF (kHz) |
+|---|---|---|---|---|---|
+| ss_1v62_0c | 69.1 | 74.5 | 1.19 to 2.19 | 0.244 | 116 |
+| ff_1v62_85c_passives_low | 66.1 | 71.2 | 1.14 to 2.25 | 0.317 | 148 |
+| ss_1v62_85c_passives_low | 65.9 | 71.0 | 1.19 to 2.17 | 0.244 | 149 |
+| ff_1v98_0c_passives_high | 70.5 | 76.4 | 1.17 to 2.32 | 0.318 | 100 |
+| sf_1v62_0c, sf_1v62_85c | 69.2 | 74.5 | 1.24 to 2.36 | 0.215 | 117 |
+| sf_1v98_0c, sf_1v98_85c | 68.4 | 73.7 | 1.26 to 2.37 | 0.217 | 124 |
+| fs_1v62_0c, fs_1v62_85c | 69.1 | 74.7 | 1.09 to 2.06 | 0.341 | 114 |
+| fs_1v98_0c, fs_1v98_85c | 67.8 | 73.5 | 1.10 to 2.11 | 0.342 | 123 |
+
+### boot
+
+| Corner | cold_boot (us) | reference_startup (us) | lowest VOUT (mV) |
+|---|---|---|---|
+| ss_1v62_0c | 97.5 | 7.66 | -0.42 |
+| ff_1v62_85c_passives_low | 48.0 | 6.50 | 0.02 |
+| ss_1v62_85c_passives_low | 49.5 | 6.63 | 0.02 |
+| ff_1v98_0c_passives_high | 83.8 | 6.23 | 0.01 |
+| sf_1v62_0c | 102.3 | 7.91 | -0.54 |
+| sf_1v62_85c | 66.3 | 6.89 | 0.03 |
+| sf_1v98_0c | 76.1 | 6.54 | 0.01 |
+| sf_1v98_85c | 48.0 | 5.71 | 0.03 |
+| fs_1v62_0c | 89.7 | 7.27 | 0.01 |
+| fs_1v62_85c | 59.3 | 6.34 | 0.02 |
+| fs_1v98_0c | 65.5 | 6.08 | 0.01 |
+| fs_1v98_85c | 38.9 | 5.27 | 0.02 |
+
+### range
+
+| Corner | range_change_deviation (mV) | range_change_settling (us) |
+|---|---|---|
+| ss_1v62_0c | 19.1 | 2.11 |
+| ff_1v62_85c_passives_low | 27.9 | 2.20 |
+| ss_1v62_85c_passives_low | 26.5 | 2.13 |
+| ff_1v98_0c_passives_high | 18.3 | 2.43 |
+| sf_1v62_0c | 19.9 | 2.17 |
+| sf_1v62_85c | 24.0 | 2.52 |
+| sf_1v98_0c | 21.2 | 2.18 |
+| sf_1v98_85c | 25.2 | 2.51 |
+| fs_1v62_0c | 18.9 | 2.15 |
+| fs_1v62_85c | 25.1 | 2.48 |
+| fs_1v98_0c | 20.1 | 2.16 |
+| fs_1v98_85c | 26.5 | 2.48 |
+
+### Worst case over the crossings
+
+| Row | Specification's limit | Worst | Where |
+|---|---|---|---|
+| sleep_vout | 1.152 to 1.248 V | 1.2038 V (lowest 1.1976 V) | ss_1v62_85c_passives_low at 85 C, 1.62 V (lowest: fs at 85 C, 1.62 V) |
+| sleep_load_regulation | 15 mV | 2.10 mV | fs_1v62_85c |
+| active_load_regulation | 15 mV | 3.07 mV | fs_1v62_85c |
+| sleep_pm | 45 deg | 65.9 deg | ss_1v62_85c_passives_low at 85 C, 20 uA |
+| active_pm | 45 deg | 71.0 deg | ss_1v62_85c_passives_low at 85 C, 0.2 mA |
+| cold_boot | 200 us | 102.3 us | sf_1v62_0c |
+| reference_startup | 200 us | 7.91 us | sf_1v62_0c |
+| range_change_deviation | 60 mV | 27.9 mV | ff_1v62_85c_passives_low |
+| range_change_settling | 50 us | 2.52 us | sf_1v62_85c |
+
+## Findings
+
+No row is missed at any crossing. Three printed figures leave the range seen at the sign-off corners, and none of them is read by a specification row:
+
+- rz_gm falls to 1.09 at fs_1v62 and 1.10 at fs_1v98, both at 85 C in active at 0.2 mA. At ff_1v62_85c_passives_low it is 1.14 at the same point. At the three sign-off corners the pending list records a lowest value of 1.16 (ff_hot, 85 C, sleep, 20 uA), and the window in Rufous-rail architecture (First-cut operating points) is 1.2 to 2.5. Rz still exceeds 1/gm_pass, so the zero stays in the left half plane, and the phase margin at these points is 71.2 to 74.7 degrees.
+- x_v is lowest at sf, 0 C, in active at 5 mA (0.215 V at 1.62 V and 0.217 V at 1.98 V), against 0.24 V at ss_cold. The saturation margin of the replica mirror at that point was not checked.
+- The boot bench's lowest VOUT reaches -0.54 mV at sf_1v62_0c and -0.42 mV at ss_1v62_0c, a little beyond the 0.4 mV seen at the sign-off corners.
+
+The load point of each loop figure above was read from the per-point output of the same `signoff sim` runs.

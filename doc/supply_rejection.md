@@ -1,0 +1,28 @@
+# Supply rejection in the active range
+
+The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The psrr bench reads 18.9 dB at ss_cold, 21.4 dB at tt and 24.2 dB at ff_hot on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER`), the same within 0.1 dB at 0.2 and 5 mA.
+
+## Why it sits there
+
+Cc ties the pass gate to VOUT, and VOUT is held by the 1 nF load, so above a few hundred hertz the gate does not follow VIN. The pass device then sees nearly all of the VIN ripple as Vsg, and only the loop gain removes it. The bench shows rejection falling at 20 dB per decade from 61 dB at 100 Hz to 21 dB at 10 kHz (tt), which is the loop gain |T| of an active UGF near 118 kHz. The gate sees about 15% of the ripple through the pass device's own Cgs, which is worth about 1.4 dB.
+
+So 30 dB at 10 kHz needs |T(10 kHz)| near 32 at the worst corner, which is an active UGF of about 2.8 times today's at ss_cold. Raising the UGF moves it toward p2 = gm_pass / CL at 0.2 mA, and at ff_hot, 85 C, the active phase margin would fall from 70 to about 45 degrees. A capacitor from the gate to VIN large enough to make the gate follow VIN (about 1.7 Cc) would lower p2 by the same factor.
+
+We held every attempt to phase margin of 60 degrees or more at every corner and to the plan's ground-current budget (6.3 uA in active), and traded no margin on another binding row.
+
+## Attempts
+
+All figures are from the schematic, with `signoff sim` on a copy of the circuits at each corner (psrr, loop, iq, range).
+
+| # | What changed | active_psrr (ss_cold / tt / ff_hot) | Worst active PM | Worst sleep PM | Ground current at tt (sleep / active) | range_change_deviation at ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | design as built | 18.9 / 21.4 / 24.2 dB | 70.1 deg | 65.0 deg | 1.56 / 4.95 uA | 29.4 mV |
+| 1 | active tail from 3 to about 4 uA (range copy XMA from 25 to 35 fingers), inside the 6.3 uA budget | 21.2 / 23.7 / 26.4 dB | 65.8 deg | 65.0 deg | 1.56 / 6.12 uA | 42.7 mV |
+| 2 | as 1, and Cc from 12 to 10 plates (18.2 pF) with the sleep tail cut by 0.8 (XMS from 5 to 4 fingers), so the sleep UGF stays put | 22.6 / 25.0 / 27.7 dB | 62.5 deg | 65.0 deg | 1.44 / 6.00 uA | 50.1 mV |
+| 3 | as 2, and Cc to 9 plates (16.4 pF) | 23.5 / 26.0 / 28.6 dB | 60.2 deg | 62.8 deg | not run | not run |
+
+Every attempt moves the range change. Sleep to active steps the tail current by a larger ratio, and the mirror lags the step, so the pair pulls charge from the gate that a smaller Cc turns into a larger gate step. At ff_hot the VOUT excursion grew from 29.4 mV to 42.7 mV (attempt 1) and 50.1 mV (attempt 2) against the 60 mV limit. Attempt 3 also spends sleep margin and leaves 0.2 degrees of active margin before any layout parasitic.
+
+## Outcome
+
+No attempt reaches 30 dB, and each one trades margin on range_change_deviation, so the design stays as built. The row stays printed as a miss with its best figure, 18.9 dB at ss_cold (21.4 dB at tt). The best figure of the attempts, 23.5 dB at ss_cold, comes with the costs in the table.
