@@ -117,3 +117,27 @@ from ``signoff sim signoff/rufous_rail.toml loop --corner tt --at temp=27``.
 The sleep point agrees within 1.5 degrees and about 1%. The active point is
 overdamped, which is consistent with its larger margin but gives no number to
 compare.
+
+Findings after the core was drawn
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9
+     - Finding 4 did not reproduce. With segment B switched at its gate
+       (``tests/faults/rz_gate_switched.patch``), x steps by up to 96 mV at a
+       range change, but Md pulls it back within about 2 us and VOUT moves
+       31.3 mV at ff_hot, against 29 to 30 mV with the series switch. The
+       range rows do not catch the slip.
+     - minor
+     - None in the circuit. The series switch stays, because it keeps x clean
+       and costs nothing. The planted fault is listed as not caught.
+     - range bench on the patched copy, extracted core
+       (``signoff sim signoff/rufous_rail.toml range --corner ff_hot``)

@@ -111,22 +111,28 @@ def li_to_met1(cell, x, y):
     box(cell, MET1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
 
+def via(cell, x, y, cut, lower, upper):
+    """A cut of the given half size centred at x, y, with a pad of (half width, half height) on each metal."""
+    for layer, (half_x, half_y) in ((VIAS[cut][0], lower), (VIAS[cut][1], upper)):
+        box(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
+    half = VIA_HALF[cut]
+    box(cell, cut, x - half, y - half, x + half, y + half)
+
+
+VIAS = {VIA1: (MET1, MET2), VIA2: (MET2, MET3), VIA3: (MET3, MET4)}
+VIA_HALF = {VIA1: 0.075, VIA2: 0.1, VIA3: 0.1}
+
+
 def via1(cell, x, y):
-    box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(cell, MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    box(cell, MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    via(cell, x, y, VIA1, (0.16, 0.13), (0.16, 0.13))
 
 
 def via2(cell, x, y):
-    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    box(cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    via(cell, x, y, VIA2, (0.185, 0.14), (0.165, 0.165))
 
 
 def via3(cell, x, y):
-    box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, MET3, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
-    box(cell, MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    via(cell, x, y, VIA3, (0.19, 0.16), (0.165, 0.165))
 
 
 # TRANSISTORS

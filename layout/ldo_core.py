@@ -65,13 +65,17 @@ def draw(layout):
     vss = amp_ports["VSS"][1]
     box(core, MET2, vss.left, vss.bottom, miller_x + 1.0, vss.top)
     pin_box(core, MET2, vss.left, vss.bottom, vss.left + 2.0, vss.top, "VSS")
-    # The two VIN rails sit at different heights, so a met3 strap joins them.
+    # The two VIN rails sit at different heights, so a met3 strap in the slot joins
+    # them, above the RANGE riser.
     amp_vin, bias_vin = amp_ports["VIN"][1], bias_ports["VIN"][1]
-    strap_left = amp_vin.right - 2.5
-    box(core, MET3, strap_left, amp_vin.bottom, strap_left + STRAP, bias_vin.top)
-    box(core, MET3, strap_left, bias_vin.bottom, bias_x + 6.0, bias_vin.top)
-    cuts(core, VIA2, strap_left + 0.1, amp_vin.bottom + 0.15, strap_left + STRAP - 0.1, amp_vin.top - 0.15, 0.2, 0.2, axis="x")
-    cuts(core, VIA2, bias_x + 0.5, bias_vin.bottom + 0.15, bias_x + 5.9, bias_vin.top - 0.15, 0.2, 0.2, axis="x")
+    strap_left = bias_x - SLOT + 0.2
+    box(core, MET3, strap_left, min(amp_vin.bottom, bias_vin.bottom), strap_left + STRAP,
+        max(amp_vin.top, bias_vin.top))
+    for rail, left, right in ((amp_vin, amp_vin.right - 6.0, strap_left), (bias_vin, strap_left, bias_x + 6.0)):
+        box(core, MET3, left, rail.bottom, right, rail.top)
+    for left in (amp_vin.right - 5.9, bias_x + 0.3):
+        rail = amp_vin if left < bias_x else bias_vin
+        cuts(core, VIA2, left, rail.bottom + 0.15, left + 5.4, rail.top - 0.15, 0.2, 0.2, axis="x")
     pin_box(core, MET3, strap_left, bias_vin.bottom, strap_left + STRAP, bias_vin.top, "VIN")
 
     # The Cc top plate is GATE, so the GATE track lands on its upper left corner.

@@ -47,6 +47,15 @@ def tie_dummy(row, index, y, tap_y):
         column(row.cell, LI, x, edge, tap_y, 0.17)
 
 
+def strap_out(cell, x, y, width, name):
+    """A gate strap's li up to a met2 track that ends in a port on the right edge."""
+    li_to_met1(cell, x, y)
+    via1(cell, x, y)
+    track(cell, x - 0.16, width, y)
+    pin_box(cell, MET2, width - PORT, y - TRACK / 2, width, y + TRACK / 2, name)
+    return MET2, db.DBox(width - PORT, y - TRACK / 2, width, y + TRACK / 2)
+
+
 def rail(cell, width, y0, name):
     box(cell, MET1, 0, y0, width, y0 + RAIL)
     pin_box(cell, MET2, 0, y0, width, y0 + RAIL, name)
@@ -188,12 +197,7 @@ def draw(layout):
     box(cell, NPC, strap_left - 0.1, strap_y - 0.265, strap_right + 0.1, strap_y + 0.265)
     box(cell, LI, strap_left, strap_y - 0.085, strap_right, strap_y + 0.085)
     column(cell, LI, diode.strip_x(1), diode.top, strap_y + 0.085, 0.17)
-    x = others.gate_x(1)
-    li_to_met1(cell, x, strap_y)
-    via1(cell, x, strap_y)
-    track(cell, x - 0.16, width, strap_y)
-    pin_box(cell, MET2, width - PORT, strap_y - TRACK / 2, width, strap_y + TRACK / 2, "NBIAS")
-    ports["NBIAS"] = (MET2, db.DBox(width - PORT, strap_y - TRACK / 2, width, strap_y + TRACK / 2))
+    ports["NBIAS"] = strap_out(cell, others.gate_x(1), strap_y, width, "NBIAS")
 
     # MIRROR LOAD
     mirror_width = 2 * 0.29 + 2 * MIRROR_LENGTH + 0.28
@@ -238,12 +242,7 @@ def draw(layout):
         column(cell, MET1, hold.strip_x(strip), hold.top, vin_y + RAIL / 2)
     ready_y = p1_bottom - 0.5
     hold.strap_gates([0, 1], ready_y)
-    x = hold.gate_x(1)
-    li_to_met1(cell, x, ready_y)
-    via1(cell, x, ready_y)
-    track(cell, x - 0.16, width, ready_y)
-    pin_box(cell, MET2, width - PORT, ready_y - TRACK / 2, width, ready_y + TRACK / 2, "READY")
-    ports["READY"] = (MET2, db.DBox(width - PORT, ready_y - TRACK / 2, width, ready_y + TRACK / 2))
+    ports["READY"] = strap_out(cell, hold.gate_x(1), ready_y, width, "READY")
 
     # GATE tracks over the mirror rows and the hold drain
     low_gate, high_gate = low.bottom + 2.5, high.bottom + 2.5

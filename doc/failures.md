@@ -28,3 +28,20 @@ Each entry is a failure met while building the first cut at tt, with its cause a
 - **A vector lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that made it, so the reference check after `op` was gone once `ac` had run, and psrr printed no figure. The operating-point value is now carried into the small-signal data file as a column, and `measure.py` checks it.
 - **Ringing read on an overdamped loop.** At active, 0.2 mA, the small-step response never crosses its final value, so the ringing measure failed. It now reports an overshoot of 0 there and gives no damping.
 - **A '*' after a device line is not a comment.** A trailing `* W=100` overrode that device's width. Comments beside devices use `$`.
+
+## Layout
+
+Figures in this section come from the drawn core, checked with `signoff run signoff/ldo_core.toml --only drc,lvs` or a configuration of one block alone while it was drawn.
+
+- **res_high_po too close.** Two resistors at a 2.0 um pitch broke rpm.2 (0.84 um between rpm shapes), and at 1.2 um psdm.1. The resistors of the bias string sit at a 2.2 um pitch.
+- **Implant per row.** devices.Row draws nsdm or psdm around its own diffusion, so two rows 0.27 um apart broke the implant spacing rule. Each array of rows now has one implant box over it.
+- **FB shorted to VREF.** The two rows of the input pair have their gates in line, so contacts at the gate centres put the FB and VREF stubs on top of each other. Bottom-row contacts now sit left of the gate centre and top-row ones right of it.
+- **li gaps at tap corners.** tap_row stops its li short of the tap's ends, so a tap row meeting a tap column left li slivers that broke li spacing. li bridges join them.
+- **Ports without a shape.** LVS refuses a schematic port with no labelled shape, which hit ACT inside ldo_bias and the unused VIN and ACT of ldo_miller. Each has a small labelled met2 stub.
+- **Ideal capacitors in the core.** The estimated wire loads of ldo_core.spice are ideal elements, which LVS can't match to a drawing. They were removed once the core was drawn, since the extracted netlist carries the real wiring.
+- **met3 below minimum area.** The via2 and via3 stacks where the error amplifier's ports rise to met4 left met3 pads of 0.11 um2 against 0.24. The stacks have a 0.6 x 0.46 um met3 pad.
+
+## Benches on the extracted core
+
+- **Probes missed the extracted core.** signoff renames the nets of a drawn cell only where the deck instantiates it at the top level, so v(xdut.xregulator.xcore.xbias.rsrc) did not exist in the extracted run. Every deck now instantiates ldo_core and ldo_output at its top level and probes v(xcore.xbias.rsrc).
+- **No device names for Rz.** The loop bench read Rz from the segments' gds, and the extracted netlist renumbers its devices. Rz now comes from the Miller branch itself, (mid - vout) / (gate - vout) at 1 MHz, over a reference Cc of the same twelve plates in the bench. The two agree within 1.6% on the schematic at tt (`signoff sim signoff/rufous_rail.toml loop --corner tt --schematic`).
