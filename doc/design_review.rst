@@ -132,12 +132,13 @@ Findings after the core was drawn
      - Covered by
    * - 9
      - Finding 4 did not reproduce. With segment B switched at its gate
-       (``tests/faults/rz_gate_switched.patch``), x steps by up to 96 mV at a
-       range change, but Md pulls it back within about 2 us and VOUT moves
-       31.3 mV at ff_hot, against 29 to 30 mV with the series switch. The
-       range rows do not catch the slip.
+       (``tests/faults/rz_gate_switched.patch``), x steps by 66 to 180 mV at a
+       range change, against 16 to 26 mV with the series switch. VOUT moves
+       17.1, 22.3 and 31.3 mV at ss_cold,
+       tt and ff_hot, against 17.7, 22.6 and 31.3 mV without the fault, so
+       the range rows do not catch the slip.
      - minor
      - None in the circuit. The series switch stays, because it keeps x clean
        and costs nothing. The planted fault is listed as not caught.
-     - range bench on the patched copy, extracted core
-       (``signoff sim signoff/rufous_rail.toml range --corner ff_hot``)
+     - range bench in the faults check of ``signoff run
+       signoff/rufous_rail.toml``, extracted core

@@ -54,7 +54,7 @@ Not run at the crossings:
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), printed by `make crossings` on the circuits of commit 08b6e60. Each cell is the worst value of the row at that corner over the row's own points. All 48 runs completed, and no row was missed at any crossing.
+Every figure below is from the schematic, printed by `make crossings` on the circuits of commit 08b6e60, before the core was drawn. The crossings configuration still simulates the schematic, whose ldo_core has since lost its estimated wire loads to the drawn layout. Each cell is the worst value of the row at that corner over the row's own points. All 48 runs completed, and no row was missed at any crossing.
 
 ### dc
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut at tt, with its cause and the fix that is now in the design. Figures come from the schematic. Those in the block sections are from the block testbenches run while sizing, which are not kept in the tree, and the rest from the signoff benches named beside them.
+Each entry is a failure met while building the design, with its cause and the fix that is now in it. The circuit sections come from the first cut at tt, on the schematic. Figures in the block sections are from the block testbenches run while sizing, which are not kept in the tree, and the rest from the signoff benches named beside them. The layout and extracted-bench sections say where their figures come from.
 
 ## Bias
 

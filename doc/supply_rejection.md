@@ -1,10 +1,10 @@
 # Supply rejection in the active range
 
-The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The psrr bench reads 18.9 dB at ss_cold, 21.4 dB at tt and 24.2 dB at ff_hot on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER`), the same within 0.1 dB at 0.2 and 5 mA.
+The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The psrr bench reads 18.9 dB at ss_cold, 21.4 dB at tt and 24.2 dB at ff_hot on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER`), the same within 0.1 dB at 0.2 and 5 mA. The attempts below were made on the schematic before the core was drawn. On the extracted core the row reads 18.6, 21.1 and 23.8 dB (`signoff run signoff/rufous_rail.toml`).
 
 ## Why it sits there
 
-Cc ties the pass gate to VOUT, and VOUT is held by the 1 nF load, so above a few hundred hertz the gate does not follow VIN. The pass device then sees nearly all of the VIN ripple as Vsg, and only the loop gain removes it. The bench shows rejection falling at 20 dB per decade from 61 dB at 100 Hz to 21 dB at 10 kHz (tt), which is the loop gain |T| of an active UGF near 118 kHz. The gate sees about 15% of the ripple through the pass device's own Cgs, which is worth about 1.4 dB.
+Cc ties the pass gate to VOUT, and VOUT is held by the 1 nF load, so above a few hundred hertz the gate does not follow VIN. The pass device then sees nearly all of the VIN ripple as Vsg, and only the loop gain removes it. The bench shows rejection falling at 20 dB per decade from 61 dB at 100 Hz to 21 dB at 10 kHz (tt), which is the loop gain |T| of an active UGF near 118 kHz. By a hand estimate from the pass device's Cgs against Cc, the gate follows about 15% of the ripple, which is worth about 1.4 dB.
 
 So 30 dB at 10 kHz needs |T(10 kHz)| near 32 at the worst corner, which is an active UGF of about 2.8 times today's at ss_cold. Raising the UGF moves it toward p2 = gm_pass / CL at 0.2 mA, and at ff_hot, 85 C, the active phase margin would fall from 70 to about 45 degrees. A capacitor from the gate to VIN large enough to make the gate follow VIN (about 1.7 Cc) would lower p2 by the same factor.
 
