@@ -140,7 +140,7 @@ Phase margin is the lowest over both load ends and both temperatures. rz_gm is R
 
 No row is missed at any crossing. Three printed figures leave the range seen at the sign-off corners, and none of them is read by a specification row:
 
-- rz_gm falls to 1.09 at fs_1v62 and 1.10 at fs_1v98, both at 85 C in active at 0.2 mA. At ff_1v62_85c_passives_low it is 1.14 at the same point. At the three sign-off corners the pending list records a lowest value of 1.16 (ff_hot, 85 C, sleep, 20 uA), and the window in Rufous-rail architecture (First-cut operating points) is 1.2 to 2.5. Rz still exceeds 1/gm_pass, so the zero stays in the left half plane, and the phase margin at these points is 71.2 to 74.7 degrees.
+- rz_gm falls to 1.09 at fs_1v62 and 1.10 at fs_1v98, both at 85 C in active at 0.2 mA. At ff_1v62_85c_passives_low it is 1.14 at the same point. At the three sign-off corners the schematic gave 1.16 at its lowest (ff_hot, 85 C, sleep, 20 uA) and the extracted core gives 1.20 (ff_hot, 85 C, active, 0.2 mA, `signoff run signoff/rufous_rail.toml`), and the window in Rufous-rail architecture (First-cut operating points) is 1.2 to 2.5. Rz still exceeds 1/gm_pass, so the zero stays in the left half plane, and the phase margin at these points is 71.2 to 74.7 degrees.
 - x_v is lowest at sf, 0 C, in active at 5 mA (0.215 V at 1.62 V and 0.217 V at 1.98 V), against 0.24 V at ss_cold. The saturation margin of the replica mirror at that point was not checked.
 - The boot bench's lowest VOUT reaches -0.54 mV at sf_1v62_0c and -0.42 mV at ss_1v62_0c, a little beyond the 0.4 mV seen at the sign-off corners.
 
