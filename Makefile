@@ -1,6 +1,6 @@
 CONFIG := signoff/rufous_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc iq loop boot range function loadstep psrr
+BENCHES := dc iq loop boot range function loadstep psrr model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # The layout scripts need the klayout module: $(PYTHON_EXE) where it has one, else the venv's
@@ -68,6 +68,37 @@ crossings:
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== missed rows or failed runs:$$failed"; exit 1; fi
+
+# DATASHEET
+# Runs on the extracted core at the specification's corners, outside CI. Each
+# run has its own folder under build/characterise, so that no run empties
+# another's, and three run at a time. A failed run makes the target fail.
+.PHONY: characterise datasheet
+DATASHEET_CONFIG := characterisation/datasheet.toml
+SPEC_CORNERS := tt ss_cold ff_hot
+RUNS := build/characterise
+SIMULATE = signoff sim $$0 $$1 --corner $$2 -j 1 --out $$3/$$1.$$2 >$$3/$$1.$$2.log 2>&1 \
+	&& echo "== $$1 $$2" || { echo "== $$1 $$2 failed, see $$3/$$1.$$2.log"; exit 1; }
+
+$(VENV)/matplotlib.stamp: | $(PYTHON)
+	$(PYTHON) -m pip install --quiet matplotlib
+	touch $@
+
+characterise: layout
+	@mkdir -p $(RUNS); rm -f $(RUNS)/*.log; \
+	for bench in lightload voutload sleepstep linestep slowboot; do \
+	  for corner in $(SPEC_CORNERS); do echo "$(DATASHEET_CONFIG) $$bench $$corner $(RUNS)"; done; \
+	done | xargs -P 3 -L 1 sh -c '$(SIMULATE)'; status=$$?; \
+	for log in $(RUNS)/*/spec/*/*/post.log; do echo "== $$log"; cat $$log; done; \
+	exit $$status
+
+datasheet: layout $(VENV)/matplotlib.stamp
+	@mkdir -p $(RUNS)/datasheet; rm -f $(RUNS)/datasheet/*.log; \
+	for corner in $(SPEC_CORNERS); do \
+	  for bench in loop boot range loadstep psrr; do echo "$(CONFIG) $$bench $$corner $(RUNS)/datasheet"; done; \
+	  echo "$(DATASHEET_CONFIG) voutload $$corner $(RUNS)/datasheet"; \
+	done | xargs -P 3 -L 1 sh -c '$(SIMULATE)'
+	$(PYTHON) doc/img/plots.py $(RUNS)/datasheet doc/img
 
 clean:
 	rm -rf build

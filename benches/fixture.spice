@@ -10,10 +10,19 @@ Rrange range_source range 1k
 * The sink mirrors the bench current on load_bias, so an unpowered domain
 * draws nothing and VOUT never goes below ground. Vsense carries the load
 * current alone, for ground-current and load figures.
+* The mirror's reference copy is held at the sink's own drain voltage and its
+* current is returned to load_bias, so the sink draws the bench current exactly.
+* A plain diode sits 0.5 V lower and the sink drew 11% over at 20 uA. Under
+* 0.6 V the copy stays at 0.6 V and the sink, in triode, draws less.
 .subckt bench_load vout vss load_bias
 Rroute vout rail sky130_fd_pr__res_generic_m4 w=10 l=435
 Xdecap rail vss sky130_fd_pr__cap_mim_m3_1 w=707 l=707
 Vsense rail sink 0
 Xsink sink load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-Xdiode load_bias load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+Bcopy copy vss V = max(v(sink, vss), 0.6)
+Vcopy copy reference 0
+Xreference reference load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+Freference load_bias vss Vcopy 1
+* a DC path for the first Newton step, 0.5 nA against 20 uA
+Rstart load_bias vss 1G
 .ends bench_load

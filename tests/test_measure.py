@@ -169,6 +169,18 @@ def test_range_reports_each_edge(tmp_path, capsys, first, second):
     assert result["settle_us"] == pytest.approx(expected, rel=5e-3)
 
 
+@pytest.mark.parametrize("first, second", [(0.06, -0.02), (-0.02, 0.06)])
+def test_range_reports_the_replica_step(tmp_path, capsys, first, second):
+    waves = range_waves(0.01, -0.01)
+    waves["x"] = [0.3 + (first if 100 * MICRO < t <= 102 * MICRO else second if 250 * MICRO < t <= 252 * MICRO else 0.0)
+                  for t in waves["time"]]
+    path = write_waves(tmp_path / "range.dat", waves)
+    assert run("range", path, "--edges", "100u,250u") == 0
+    result = figures(capsys)
+    assert result["x_step_mv"] == pytest.approx([first * 1e3, second * 1e3], rel=1e-6)
+    assert result["x_excursion_mv"] == pytest.approx([abs(first) * 1e3, abs(second) * 1e3], rel=1e-6)
+
+
 def test_function_error_against_nominal(tmp_path, capsys):
     time = grid(400 * MICRO, 0.5 * MICRO)
     vout = [1.25 if t <= 100 * MICRO else 1.18 if t <= 200 * MICRO else 1.2 for t in time]

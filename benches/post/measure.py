@@ -210,7 +210,9 @@ def range_change(stem, waves, args):
         if "x" in waves:
             x = waves["x"]
             x_before = mean(time, x, edge - args.final_window, edge)
-            figures.append(("x_step_mv", extreme(time, x, edge, stop, x_before) * 1e3))
+            step = extreme(time, x, edge, stop, x_before)
+            figures.append(("x_step_mv", step * 1e3))
+            figures.append(("x_excursion_mv", abs(step) * 1e3))
     return figures
 
 

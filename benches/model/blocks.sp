@@ -1,0 +1,115 @@
+Rufous-rail block runs for the model, closed loop and held amplifier at each operating point
+.include ${header}
+.include ${netlist}
+.include ${root}/benches/fixture.spice
+.include ${root}/circuits/rufous_rail.spice
+
+* KLU, because the sparse solver takes three times as long on two extracted cores
+.option klu
+.param active=0 load=20u
+
+* CLOSED LOOP
+* Broken between VOUT and the divider top as in the loop bench. The DC loop is
+* closed through Vinject.
+Vin vin_source 0 {vdd}
+Vrange range_source 0 {active*vdd}
+Xdrive vin_source range_source vin vref range bench_drive
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb sense ldo_output
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias {load}
+Vinject sense vout dc 0 ac 1
+
+* HELD AMPLIFIER
+* A second regulator with its own supply, so that I(Vin) stays the first one's.
+* GATE, FB and VOUT are held at the closed loop's operating point by alter. The
+* divider has its own tap, so FB sees the source alone.
+Vin_held vin_held_source 0 {vdd}
+Vrange_held range_held_source 0 {active*vdd}
+Xdrive_held vin_held_source range_held_source vin_held vref_held range_held bench_drive
+Xheld vin_held 0 vref_held fb_held gate_held vout_held isense_held range_held ldo_core
+Xoutput_held vin_held vout_held 0 gate_held isense_held tap_held vout_held ldo_output
+Vgate_held gate_held 0 dc 0.9 ac 0
+Vfb_held fb_held 0 dc 0.6 ac 1
+Vout_held vout_held 0 dc 1.2
+
+* CAPACITOR COPIES
+* The Miller capacitor's plates as drawn, and the domain load's MIM
+Vmiller miller_copy 0 dc 0 ac 1
+${miller_copies}
+Vdecap decap_copy 0 dc 0 ac 1
+${decap_copies}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+set names = ( sleep_low sleep_high active_low active_high )
+set actives = ( 0 0 1 1 )
+set loads = ( 20u 200u 200u 5m )
+foreach point 1 2 3 4
+  alterparam active = $actives[$point]
+  alterparam load = $loads[$point]
+  reset
+
+  * closed-loop operating point
+  op
+  let vin_pin = v(vin_source)
+  let vout = v(vout)
+  let vgate = v(gate)
+  let vfb = v(fb)
+  let vref = v(vref)
+  let vsense = v(sense)
+  let rsrc = v(xcore.xbias${separator}rsrc)
+  let x_v = v(xcore.xmiller${separator}x)
+  let supply = -i(vin)
+  let drawn = i(v.xload.vsense)
+  let divider = -i(vinject)
+  let gm_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]
+  let gds_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gds] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gds]
+  wrdata op_$names[$point].dat vin_pin vout vgate vfb vref vsense rsrc x_v supply drawn divider gm_pass gds_pass
+
+  * held amplifier at the same point
+  set op_plot = $curplot
+  let fb_low = vfb - 0.1
+  let fb_high = vfb + 0.1
+  alter vgate_held dc = vgate
+  alter vfb_held dc = vfb
+  alter vout_held dc = vout
+
+  * loop, Miller branch, capacitor copies and FB to GATE transconductance
+  * ngspice counts a source's current into its + node, so i(vgate_held) is the
+  * amplifier's current into GATE.
+  ac dec 20 1 100meg
+  let t_re = real(-v(vout) / v(sense))
+  let t_im = imag(-v(vout) / v(sense))
+  let branch = (v(xcore.xmiller${separator}mid) - v(vout)) / (v(gate) - v(vout))
+  let m_re = real(branch)
+  let m_im = imag(branch)
+  let cref_re = real(i(vmiller))
+  let cref_im = imag(i(vmiller))
+  let cload_re = real(i(vdecap))
+  let cload_im = imag(i(vdecap))
+  let gm1_re = real(i(vgate_held))
+  let gm1_im = imag(i(vgate_held))
+  wrdata loop_$names[$point].dat t_re t_im m_re m_im cref_re cref_im cload_re cload_im gm1_re gm1_im
+
+  * admittance of the held gate node
+  alter vfb_held acmag = 0
+  alter vgate_held acmag = 1
+  ac dec 1 10 10k
+  let y_re = real(-i(vgate_held))
+  let y_im = imag(-i(vgate_held))
+  wrdata gate_$names[$point].dat y_re y_im
+
+  * gate current with FB 100 mV either side of its hold
+  * $& gives six digits, so the sweep points sit within a microvolt of the hold.
+  setplot $op_plot
+  dc vfb_held $&fb_low $&fb_high 0.1
+  let held_rsrc = v(xheld.xbias${separator}rsrc)
+  let held_gate = i(vgate_held)
+  wrdata held_$names[$point].dat held_rsrc held_gate
+end
+.endc
+.end

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Model bench: block runs of the transistors, the model's parameters, and its Icarus benches."""
+
+import math
+import os
+import subprocess
+import sys
+
+POINTS = ("sleep_low", "sleep_high", "active_low", "active_high")
+MODEL = "model/rufous_rail.sv"
+LOOP_BENCH = "tests/model/loop_tb.sv"
+CHECK_BENCH = "tests/model/check_tb.sv"
+
+
+class BenchError(Exception):
+    pass
+
+
+# NAME = VALUE LINES
+def read_pairs(text, source):
+    """Figures printed as 'name = number' or written as 'name number'; other lines are refused."""
+    pairs = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.replace("=", " ").split()
+        if len(fields) != 2:
+            raise BenchError(f"{source}:{number}: not a 'name value' line: {line}")
+        name, value = fields
+        try:
+            pairs[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{source}:{number}: not a number: {line}")
+        if not math.isfinite(pairs[name]):
+            raise BenchError(f"{source}:{number}: not finite: {line}")
+    return pairs
+
+
+def figure(pairs, name, source):
+    if name not in pairs:
+        raise BenchError(f"{source} has no {name}")
+    return pairs[name]
+
+
+def error_pct(model, transistors):
+    """Relative error of the model's figure against the transistors', in percent."""
+    if transistors <= 0.0 or model <= 0.0:
+        raise BenchError(f"unity-gain frequencies must be positive: model {model}, transistors {transistors}")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def bench_lines(text, source):
+    """Figures of an Icarus bench. FAIL lines are reported by the bench itself and kept out."""
+    kept = [line for line in text.splitlines() if " = " in line and not line.startswith("FAIL")]
+    return read_pairs("\n".join(kept), source)
+
+
+# RUNS
+def run(command, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-3000:])
+        raise BenchError(f"{' '.join(command[:2])} exited {result.returncode}; see {log}")
+    return result.stdout
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vin = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vin:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_VDD must be set (run through signoff)")
+    python = sys.executable
+
+    # block runs of the transistors
+    run([python, "benches/model/blocks.py", folder], os.path.join(folder, "blocks.log"))
+    parameters = os.path.join(folder, "model_params.txt")
+    with open(os.path.join(folder, "transistor_figures.txt")) as handle:
+        transistors = read_pairs(handle.read(), "transistor_figures.txt")
+    droop_mv = 1e3 * figure(transistors, "droop_active", "transistor_figures.txt")
+
+    # the model in Icarus
+    for top, source in (("loop_tb", LOOP_BENCH), ("check_tb", CHECK_BENCH)):
+        run(["iverilog", "-g2012", "-s", top, "-o", os.path.join(folder, top + ".vvp"), MODEL, source],
+            os.path.join(folder, top + ".compile.log"))
+    loop = bench_lines(
+        run(["vvp", "-n", os.path.join(folder, "loop_tb.vvp"), f"+rufous_rail_params={parameters}", f"+vin={vin}"],
+            os.path.join(folder, "loop_tb.log")), "loop_tb")
+    checks = bench_lines(
+        run(["vvp", "-n", os.path.join(folder, "check_tb.vvp"), f"+rufous_rail_params={parameters}", f"+vin={vin}",
+             f"+droop_mv={droop_mv:.4f}"], os.path.join(folder, "check_tb.log")), "check_tb")
+
+    # FIGURES
+    for point in POINTS:
+        model_hz = figure(loop, f"ugf_hz_{point}", "loop_tb")
+        transistor_hz = figure(transistors, f"ugf_{point}", "transistor_figures.txt")
+        print(f"ugf_model_khz_{point} = {model_hz / 1e3:.4f}")
+        print(f"ugf_transistors_khz_{point} = {transistor_hz / 1e3:.4f}")
+        print(f"pm_model_deg_{point} = {figure(loop, f'pm_deg_{point}', 'loop_tb'):.3f}")
+        print(f"ugf_error_pct = {error_pct(model_hz, transistor_hz):.3f}")
+    for point in ("sleep_low", "sleep_high"):
+        print(f"pm_model_sleep_deg = {figure(loop, f'pm_deg_{point}', 'loop_tb'):.3f}")
+    for point in POINTS:
+        print(f"vout_model_{point} = {figure(checks, f'vout_{point}', 'check_tb'):.5f}")
+        print(f"iq_model_ua_{point} = {figure(checks, f'iq_ua_{point}', 'check_tb'):.4f}")
+    print(f"droop_model_mv = {figure(checks, 'droop_mv', 'check_tb'):.3f}")
+    print(f"droop_transistors_mv = {droop_mv:.3f}")
+    for name in ("range_up_mv", "range_down_mv", "range_up_settle_us", "range_down_settle_us"):
+        print(f"{name}_model = {figure(checks, name, 'check_tb'):.3f}")
+    passed = figure(checks, "checks_passed", "check_tb")
+    failed = figure(checks, "checks_failed", "check_tb")
+    if passed + failed < 1:
+        raise BenchError("check_tb ran no check")
+    print(f"checks_passed = {passed:.0f}")
+    print(f"check_failures = {failed:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        sys.stderr.write(f"model bench: {error}\n")
+        sys.exit(1)

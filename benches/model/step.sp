@@ -1,0 +1,28 @@
+Rufous-rail active load step for the model, 0.2 to 5 mA with 50 us edges
+.include ${header}
+.include ${netlist}
+.include ${root}/benches/fixture.spice
+.include ${root}/circuits/rufous_rail.spice
+
+Vin vin_source 0 {vdd}
+Vrange range_source 0 {vdd}
+Xdrive vin_source range_source vin vref range bench_drive
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias PWL(0 200u 50u 200u 100u 5m 200u 5m 250u 200u)
+
+* KLU, faster than the sparse solver on the extracted core
+.option klu
+.save v(vout) v(xcore.xbias${separator}rsrc)
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 350u 0 0.2u
+let vout = v(vout)
+let rsrc = v(xcore.xbias${separator}rsrc)
+wrdata step.dat vout rsrc
+.endc
+.end

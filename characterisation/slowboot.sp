@@ -1,0 +1,25 @@
+Rufous-rail cold boot with a 1 ms VIN ramp, sleep range, 20 uA
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/ldo_core.spice
+.include $ROOT/circuits/rufous_rail.spice
+
+Vin vin_source 0 PWL(0 0 1m {vdd})
+Vrange range_source 0 0
+Xdrive vin_source range_source vin vref range bench_drive
+* rufous_rail, with the core at the top level so that probes reach its nets
+Xcore vin 0 vref fb gate vout isense range ldo_core
+Xoutput vin vout 0 gate isense fb vout ldo_output
+Xload vout 0 load_bias bench_load
+Iload 0 load_bias 20u
+
+.save v(vout) v(vin) v(xcore.xbias.rsrc)
+.control
+tran 0.2u 1.5m 0 0.5u uic
+let vout = v(vout)
+let vin = v(vin)
+let rsrc = v(xcore.xbias.rsrc)
+set wr_singlescale
+set wr_vecnames
+wrdata slowboot.dat vout vin rsrc
+.endc
+.end

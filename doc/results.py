@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Results table of a signoff run, one column per corner, for the README and the datasheet.
+
+Usage: doc/results.py build/signoff/rufous_rail/spec/values.csv signoff/rufous_rail.toml
+The tables in README.md and doc/datasheet.md are this script's output for the run
+that they name.
+"""
+
+import csv
+import math
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def spec_rows(config_path):
+    """[[spec]] rows of a configuration and the files it includes, in their order."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    if "include" in config:
+        rows += spec_rows(config["include"])
+    rows += config.get("spec", [])
+    if not rows:
+        raise ResultsError(f"{config_path}: no [[spec]] row")
+    return rows
+
+
+def read_values(path):
+    """Values of each row at each corner, from signoff's values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: not a values.csv (columns row, where, value)")
+        for number, record in enumerate(reader, start=2):
+            where = (record["where"] or "").split()
+            if not record["row"] or not where:
+                raise ResultsError(f"{path}:{number}: row or corner missing")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path}:{number}: not a number: {record['value']!r}")
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}:{number}: not finite")
+            values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
+    if not values:
+        raise ResultsError(f"{path}: no values")
+    return values
+
+
+def span(values):
+    """One figure, or the least and the greatest of several."""
+    low, high = min(values), max(values)
+    if f"{low:.4g}" == f"{high:.4g}":
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def table(rows, values):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        figures = values.get(row["name"], {})
+        judged = row.get("corners", CORNERS)
+        cells = [span(figures[corner]) if corner in figures else "not judged" if corner not in judged else "not run"
+                 for corner in CORNERS]
+        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise ResultsError("usage: results.py VALUES_CSV CONFIG")
+    print(table(spec_rows(argv[2]), read_values(argv[1])))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.stderr.write(f"results: {error}\n")
+        sys.exit(1)

@@ -1,0 +1,101 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+
+import run as bench  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# NAME = VALUE LINES
+
+def test_pairs_known_answer():
+    pairs = bench.read_pairs("# comment\nugf_hz_sleep_low = 2.5e4\ncc 2.18e-11\n\n", "text")
+    assert pairs == {"ugf_hz_sleep_low": 2.5e4, "cc": 2.18e-11}
+
+
+def test_pairs_garbled_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_pairs("ugf_hz_sleep_low = 2.5e4 Hz\n", "text")
+    with pytest.raises(bench.BenchError):
+        bench.read_pairs("ugf_hz_sleep_low = fast\n", "text")
+    with pytest.raises(bench.BenchError):
+        bench.read_pairs("ugf_hz_sleep_low = nan\n", "text")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(bench.BenchError):
+        bench.figure({"a": 1.0}, "b", "text")
+
+
+def test_bench_lines_keep_figures_only():
+    text = "FAIL droop 9.00 mV against 24.00 mV = wrong\nchecks_failed = 1\nsome note\n"
+    assert bench.bench_lines(text, "check_tb") == {"checks_failed": 1.0}
+
+
+# UGF ERROR
+
+def test_error_known_answer_both_ways():
+    assert bench.error_pct(110e3, 100e3) == pytest.approx(10.0)
+    assert bench.error_pct(90e3, 100e3) == pytest.approx(10.0)
+    assert bench.error_pct(200e3, 100e3) == pytest.approx(100.0)
+    assert bench.error_pct(100e3, 200e3) == pytest.approx(50.0)
+
+
+def test_error_refuses_nonpositive():
+    with pytest.raises(bench.BenchError):
+        bench.error_pct(0.0, 100e3)
+    with pytest.raises(bench.BenchError):
+        bench.error_pct(100e3, -1.0)
+
+
+# ICARUS BENCHES
+
+def _icarus(tmp_path, top, sources, plusargs, defines=()):
+    binary = str(tmp_path / (top + ".vvp"))
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", binary, *defines, *sources], check=True)
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], stdout=subprocess.PIPE, text=True)
+    return result.returncode, result.stdout
+
+
+def test_loop_bench_on_a_known_loop(tmp_path):
+    # integrator and one pole: 100 kHz crossover with 60 degrees of phase margin
+    code, text = _icarus(tmp_path, "loop_tb",
+                         [os.path.join(ROOT, "tests/model/known_loop.sv"), os.path.join(ROOT, "tests/model/loop_tb.sv")],
+                         ["+vin=1.8"], ["-DKNOWN_LOOP"])
+    assert code == 0
+    figures = bench.bench_lines(text, "loop_tb")
+    assert figures["ugf_hz_sleep_low"] == pytest.approx(100e3, rel=0.01)
+    assert figures["pm_deg_sleep_low"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_check_bench_counts_an_unknown_output(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "model"), copy / "model")
+    subprocess.run(["patch", "-s", "-p1", "-i", os.path.join(CASES, "model_unknown_vout.patch")], cwd=copy, check=True)
+    code, text = _icarus(tmp_path, "check_tb",
+                         [str(copy / "model/rufous_rail.sv"), os.path.join(ROOT, "tests/model/check_tb.sv")],
+                         [f"+rufous_rail_params={os.path.join(CASES, 'model_params_tt.txt')}", "+vin=1.8", "+droop_mv=25"])
+    assert code == 0
+    assert re.search(r"^FAIL VOUT is not a number", text, re.M)
+    assert int(re.search(r"^checks_failed = (\d+)$", text, re.M).group(1)) >= 1
+    with pytest.raises(bench.BenchError):
+        bench.bench_lines(text, "check_tb")
+
+
+def test_model_refuses_a_missing_parameter(tmp_path):
+    with open(os.path.join(CASES, "model_params_tt.txt")) as handle:
+        lines = [line for line in handle if not line.startswith("rz_active_high")]
+    short = tmp_path / "short.txt"
+    short.write_text("".join(lines))
+    code, text = _icarus(tmp_path, "check_tb",
+                         [os.path.join(ROOT, "model/rufous_rail.sv"), os.path.join(ROOT, "tests/model/check_tb.sv")],
+                         [f"+rufous_rail_params={short}", "+vin=1.8", "+droop_mv=25"])
+    assert code != 0
