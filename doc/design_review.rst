@@ -55,8 +55,8 @@ finding in this project.
      - serious
      - Both segment gates stay on X at all times. The range bit connects the
        second segment through a series switch in its channel.
-     - range bench, which probes X (``x_step_mv``); both range rows at every
-       corner
+     - range bench, which probes X; row range_change_replica (x within 50 mV
+       of its level, project row) and both range rows at every corner
    * - 5
      - The replica diode Md on VOUT needs about 1.14 V of Vsg at 5 mA, ss_cold,
        at the pass device's current density, which puts X at 0.06 V. Its NMOS
@@ -136,9 +136,15 @@ Findings after the core was drawn
        range change, against 16 to 26 mV with the series switch. VOUT moves
        17.1, 22.3 and 31.3 mV at ss_cold,
        tt and ff_hot, against 17.7, 22.6 and 31.3 mV without the fault, so
-       the range rows do not catch the slip.
+       the range rows do not catch the slip. At 20 uA, where I_load / N is ten
+       times smaller, VOUT moves 16.2 mV with the fault and 16.6 mV without it
+       (tt, a one-off run of the range deck at 20 uA).
      - minor
      - None in the circuit. The series switch stays, because it keeps x clean
-       and costs nothing. The planted fault is listed as not caught.
+       and costs nothing. The planted fault against range_change_deviation is
+       kept and listed as not caught. The project row range_change_replica
+       holds x within 50 mV at a range change, which is the rule that finding
+       4 set, and catches the same patch.
      - range bench in the faults check of ``signoff run
-       signoff/rufous_rail.toml``, extracted core
+       signoff/rufous_rail.toml`` (faults rz_gate_switched and
+       rz_gate_switched_replica), extracted core

@@ -71,16 +71,23 @@ def limit(row):
     return ", ".join(parts)
 
 
+def source(row):
+    """The model's rows simulate the model; every other row the extracted core."""
+    return "model" if row["figure"].startswith("model.") else "extracted core"
+
+
 def table(rows, values):
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Bench | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         figures = values.get(row["name"], {})
         judged = row.get("corners", CORNERS)
         cells = [span(figures[corner]) if corner in figures else "not judged" if corner not in judged else "not run"
                  for corner in CORNERS]
-        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {name} | {bench} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {source(row)} |")
     return "\n".join(lines)
 
 

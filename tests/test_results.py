@@ -22,6 +22,12 @@ figure = "iq.iq_sleep"
 max = 6
 unit = "uA"
 corners = ["tt"]
+
+[[spec]]
+name = "model_ugf"
+figure = "model.ugf_error_pct"
+max = 25
+unit = "%"
 """
 
 
@@ -34,10 +40,12 @@ def write(tmp_path, values):
 @pytest.mark.parametrize("first, second", [("87.2", "69.4"), ("69.4", "87.2")])
 def test_least_and_greatest_per_corner(tmp_path, first, second):
     values, config = write(tmp_path, f"sleep_pm,tt temp=0,{first},deg,x\nsleep_pm,tt temp=85,{second},deg,x\n"
-                                     "sleep_pm,ff_hot temp=85,65.7,deg,x\nsleep_iq,tt,1.556,uA,x\n")
+                                     "sleep_pm,ff_hot temp=85,65.7,deg,x\nsleep_iq,tt,1.556,uA,x\n"
+                                     "model_ugf,tt,3.1,%,x\nmodel_ugf,tt,6.0,%,x\n")
     lines = results.table(results.spec_rows(config), results.read_values(values)).splitlines()
-    assert lines[2] == "| sleep_pm | at least 45 | deg | 69.4 to 87.2 | not run | 65.7 |"
-    assert lines[3] == "| sleep_iq | at most 6 | uA | 1.556 | not judged | not judged |"
+    assert lines[2] == "| sleep_pm | loop | at least 45 | deg | 69.4 to 87.2 | not run | 65.7 | extracted core |"
+    assert lines[3] == "| sleep_iq | iq | at most 6 | uA | 1.556 | not judged | not judged | extracted core |"
+    assert lines[4] == "| model_ugf | model | at most 25 | % | 3.1 to 6 | not run | not run | model |"
 
 
 def test_garbled_value_fails(tmp_path):
