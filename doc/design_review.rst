@@ -132,10 +132,10 @@ Findings after the core was drawn
      - Covered by
    * - 9
      - Finding 4 did not reproduce. With segment B switched at its gate
-       (``tests/faults/rz_gate_switched.patch``), x steps by 66 to 180 mV at a
-       range change, against 16 to 26 mV with the series switch. VOUT moves
-       17.1, 22.3 and 31.3 mV at ss_cold,
-       tt and ff_hot, against 17.7, 22.6 and 31.3 mV without the fault, so
+       (``tests/faults/rz_gate_switched.patch``), x moves 64 to 181 mV at a
+       range change, against 26 mV at most with the series switch. VOUT moves
+       17.2, 22.4 and 31.3 mV at ss_cold,
+       tt and ff_hot, against 17.8, 22.7 and 31.3 mV without the fault, so
        the range rows do not catch the slip. At 20 uA, where I_load / N is ten
        times smaller, VOUT moves 16.2 mV with the fault and 16.6 mV without it
        (tt, a one-off run of the range deck at 20 uA).

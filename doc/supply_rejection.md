@@ -1,6 +1,6 @@
 # Supply rejection in the active range
 
-The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The psrr bench reads 18.9 dB at ss_cold, 21.4 dB at tt and 24.2 dB at ff_hot on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER`), the same within 0.1 dB at 0.2 and 5 mA. The attempts below were made on the schematic before the core was drawn. On the extracted core the row reads 18.6, 21.1 and 23.8 dB (`signoff run signoff/rufous_rail.toml`).
+The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The psrr bench reads 18.9 dB at ss_cold, 21.4 dB at tt and 24.2 dB at ff_hot on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER`), the same within 0.1 dB at 0.2 and 5 mA. The attempts below were made on the schematic before the core was drawn, with the earlier bench load whose sink drew 6% over at 200 uA. On the extracted core, with the exact bench load, the row reads 18.6, 21.1 and 23.8 dB (`signoff run signoff/rufous_rail.toml` in CI at commit bba1906).
 
 ## Why it sits there
 
