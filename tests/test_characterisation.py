@@ -3,6 +3,7 @@ import math
 import pathlib
 
 import pytest
+from waves import grid, write_waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -19,20 +20,6 @@ def load(name, path):
 # characterisation/measure.py shares its file name with the benches' own
 characterise = load("characterisation_measure", "characterisation/measure.py")
 plots = load("datasheet_plots", "doc/img/plots.py")
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
-
-
-def grid(stop, step, start=0.0):
-    count = int(round((stop - start) / step))
-    return [start + index * step for index in range(count + 1)]
 
 
 def figures(capsys):

@@ -8,24 +8,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import measure  # noqa: E402
+from waves import grid, write_waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 MICRO = 1e-6
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = zip(*(columns[name] for name in names))
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
-
-
-def grid(stop, step):
-    count = int(round(stop / step))
-    return [index * step for index in range(count + 1)]
 
 
 def run(bench, path, *extra):

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 import run as bench  # noqa: E402
 
@@ -17,7 +18,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 # NAME = VALUE LINES
 
 def test_pairs_known_answer():
-    pairs = bench.read_pairs("# comment\nugf_hz_sleep_low = 2.5e4\ncc 2.18e-11\n\n", "text")
+    pairs = bench.read_pairs("ugf_hz_sleep_low = 2.5e4\n\ncc = 2.18e-11\n", "text")
     assert pairs == {"ugf_hz_sleep_low": 2.5e4, "cc": 2.18e-11}
 
 
@@ -28,6 +29,8 @@ def test_pairs_garbled_line_fails():
         bench.read_pairs("ugf_hz_sleep_low = fast\n", "text")
     with pytest.raises(bench.BenchError):
         bench.read_pairs("ugf_hz_sleep_low = nan\n", "text")
+    with pytest.raises(bench.BenchError):
+        bench.read_pairs("cc 2.18e-11\n", "text")
 
 
 def test_missing_figure_fails():

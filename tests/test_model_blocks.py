@@ -9,23 +9,10 @@ sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import blocks  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from waves import decades, write_waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PICO = 1e-12
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return path
-
-
-def decades(start, stop, per_decade):
-    count = int(round(math.log10(stop / start) * per_decade))
-    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
 
 
 def miller_ratio(frequency, rz, cc):
@@ -170,22 +157,31 @@ def test_reader_refuses_garbled_files(tmp_path, text):
 
 # FIGURES
 
+def branch_waves(rz, cc, reference):
+    """Loop data of a Miller branch of Rz and cc, with plate copies of the reference capacitance."""
+    frequency = decades(1e3, 1e8, 20)
+    ratios = [miller_ratio(f, rz, cc) for f in frequency]
+    return {"frequency": frequency, "m_re": [r.real for r in ratios], "m_im": [r.imag for r in ratios],
+            "cref_im": [-2 * math.pi * f * reference for f in frequency]}
+
+
 def test_nulling_resistance_from_branch_ratio():
-    cc = 21.8 * PICO
     for rz in (39.3, 3508.0):
-        ratio = miller_ratio(blocks.BRANCH_HZ, rz, cc)
-        assert blocks.nulling_resistance(ratio, blocks.BRANCH_HZ, cc) == pytest.approx(rz, rel=0.01)
+        waves = branch_waves(rz, 21.8 * PICO, 21.8 * PICO)
+        assert blocks.nulling_resistance(waves) == pytest.approx(rz, rel=0.01)
 
 
 def test_nulling_resistance_scales_with_cc():
-    ratio = miller_ratio(blocks.BRANCH_HZ, 1000.0, 20 * PICO)
-    assert blocks.nulling_resistance(ratio, blocks.BRANCH_HZ, 40 * PICO) == pytest.approx(500.0, rel=0.01)
+    waves = branch_waves(1000.0, 20 * PICO, 40 * PICO)
+    assert blocks.nulling_resistance(waves) == pytest.approx(500.0, rel=0.01)
 
 
 def test_swapped_branch_ratio_fails():
-    ratio = 1 - miller_ratio(blocks.BRANCH_HZ, 1000.0, 20 * PICO)
+    waves = branch_waves(1000.0, 20 * PICO, 20 * PICO)
+    waves["m_re"] = [1 - value for value in waves["m_re"]]
+    waves["m_im"] = [-value for value in waves["m_im"]]
     with pytest.raises(MeasureError):
-        blocks.nulling_resistance(ratio, blocks.BRANCH_HZ, 20 * PICO)
+        blocks.nulling_resistance(waves)
 
 
 def test_capacitance_from_source_current():

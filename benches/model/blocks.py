@@ -14,14 +14,14 @@ from types import SimpleNamespace
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from measure import REFERENCE_ON_V, MeasureError, _log_interpolate, column, load_step, loop_gain, read_waves  # noqa: E402
+from measure import (REFERENCE_ON_V, MeasureError, _log_interpolate, column, load_step, loop_gain,  # noqa: E402
+                     nulling_resistance, read_waves)
 
 HERE = Path(__file__).resolve().parent
 POINTS = ("sleep_low", "sleep_high", "active_low", "active_high")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GM1_HZ = 10
 GATE_HZ = 10e3  # gate-node capacitance, well above the amplifier's output pole
-BRANCH_HZ = 1e6  # under the parasitic pole of mid, over the loop's crossover
 CAPACITOR_HZ = 1e3
 FB_STEP = 0.1
 STEP_EDGES = "50u,200u"  # load rise and fall starts in step.sp
@@ -269,16 +269,6 @@ def complex_at(waves, real, imaginary, at):
     return complex(_log_interpolate(frequency, column(waves, real), at), _log_interpolate(frequency, column(waves, imaginary), at))
 
 
-def nulling_resistance(ratio, frequency, cc):
-    """Re of the branch's resistive part, from r = (mid - vout) / (gate - vout) across Cc and Rz."""
-    if ratio == 1 or cc <= 0:
-        raise MeasureError("no Miller branch ratio or no Cc")
-    impedance = ratio / (1 - ratio) / (1j * 2 * math.pi * frequency * cc)
-    if not impedance.real > 0:
-        raise MeasureError(f"Miller branch gives Rz {impedance.real:g} Ohm, not a series RC")
-    return impedance.real
-
-
 def gate_currents(held, fb):
     """Gate current sourced with FB above its hold and sunk with FB below, both positive when right."""
     sweep, current = column(held, "v-sweep"), column(held, "held_gate")
@@ -348,8 +338,8 @@ def point_figures(name, folder, cc):
     gate = read_waves(folder / f"gate_{name}.dat", "frequency")
     held = read_waves(folder / f"held_{name}.dat", "v-sweep")
     figures = operating_point(op)
-    ratio = complex_at(loop, "m_re", "m_im", BRANCH_HZ)
-    figures["rz"] = nulling_resistance(ratio, BRANCH_HZ, cc)
+    # the Miller plates' copies carry cref_im, as the loop bench's reference Cc does
+    figures["rz"] = nulling_resistance(loop)
     figures.update(amplifier(loop, gate, held, figures["vfb"], cc))
     figures["amp_gain_db"] = 20 * math.log10(figures["gm1"] * figures["ro1"])
     figures["amp_pole_hz"] = 1 / (2 * math.pi * figures["ro1"] * (figures["cgate"] + cc))

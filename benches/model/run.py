@@ -6,7 +6,9 @@ import os
 import subprocess
 import sys
 
-POINTS = ("sleep_low", "sleep_high", "active_low", "active_high")
+from blocks import POINTS, read_parameters
+from measure import MeasureError
+
 MODEL = "model/rufous_rail.sv"
 LOOP_BENCH = "tests/model/loop_tb.sv"
 CHECK_BENCH = "tests/model/check_tb.sv"
@@ -18,15 +20,15 @@ class BenchError(Exception):
 
 # NAME = VALUE LINES
 def read_pairs(text, source):
-    """Figures printed as 'name = number' or written as 'name number'; other lines are refused."""
+    """Figures printed as 'name = number'; other lines are refused."""
     pairs = {}
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
-        if not line or line.startswith("#"):
+        if not line:
             continue
-        fields = line.replace("=", " ").split()
-        if len(fields) != 2:
-            raise BenchError(f"{source}:{number}: not a 'name value' line: {line}")
+        fields = line.split(" = ")
+        if len(fields) != 2 or len(fields[0].split()) != 1:
+            raise BenchError(f"{source}:{number}: not a 'name = value' line: {line}")
         name, value = fields
         try:
             pairs[name] = float(value)
@@ -77,8 +79,7 @@ def main():
     # block runs of the transistors
     run([python, "benches/model/blocks.py", folder], os.path.join(folder, "blocks.log"))
     parameters = os.path.join(folder, "model_params.txt")
-    with open(os.path.join(folder, "transistor_figures.txt")) as handle:
-        transistors = read_pairs(handle.read(), "transistor_figures.txt")
+    transistors = read_parameters(os.path.join(folder, "transistor_figures.txt"))
     droop_mv = 1e3 * figure(transistors, "droop_active", "transistor_figures.txt")
 
     # the model in Icarus
@@ -120,6 +121,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, MeasureError, OSError) as error:
         sys.stderr.write(f"model bench: {error}\n")
         sys.exit(1)

@@ -46,7 +46,7 @@ Figures in this section come from the drawn core, checked with `signoff run sign
 - **Probes missed the extracted core.** signoff renames the nets of a drawn cell only where the deck instantiates it at the top level, so v(xdut.xregulator.xcore.xbias.rsrc) did not exist in the extracted run. Every deck now instantiates ldo_core and ldo_output at its top level and probes v(xcore.xbias.rsrc).
 - **No device names for Rz.** The loop bench read Rz from the segments' gds, and the extracted netlist renumbers its devices. Rz now comes from the Miller branch itself, (mid - vout) / (gate - vout) at 1 MHz, over a reference Cc of the same twelve plates in the bench. The two agree within 1.6% on the schematic at tt (`signoff sim signoff/rufous_rail.toml loop --corner tt --schematic`).
 - **Schematic and extracted figures differ by bin.** ngspice bins the kit's models on total width, so a schematic device of nf fingers and its extracted single fingers take different bins. A W 16, nf 8 pfet_01v8 draws 573 nA where eight separate 2 um fingers draw 723 nA at tt and a Vsg of 1.0 V, and cold_boot reads 70.9 us on the schematic against 86.5 us extracted at tt. The rows are judged on the extracted core, and schematic figures in these notes are marked as such.
-- **The sink drew 11% over the bench current.** bench_load mirrored its sink from a plain diode, whose drain sat at its gate voltage while the sink's sat at VOUT, so channel-length modulation made a 20 uA setting draw 22.2 uA and a 200 uA setting 212 uA. Every row at a span end ran 1 to 11% over its load. The mirror's reference copy is now held at the sink's own drain voltage and its current is returned to the bias node, so the sink draws the bench current to within 0.01%. Under 0.6 V the copy stays at 0.6 V and the sink, in triode, still draws nothing from an unpowered domain.
+- **The sink drew 11% over the bench current.** bench_load mirrored its sink from a plain diode, whose drain sat at its gate voltage while the sink's sat at VOUT, so channel-length modulation made a 20 uA setting draw 22.2 uA and a 200 uA setting 212 uA. Every row at a span end ran 1 to 11% over its load. The mirror's reference copy is now held at the sink's own drain voltage and its current is returned to the bias node, so the sink draws the bench current to within 0.01%. Under 0.6 V the copy stays at 0.6 V and the sink, in triode, still draws nothing from an unpowered domain. The first version left load_bias with no DC conductance of its own, so ngspice reported a singular matrix there and reached the operating point only by gmin stepping, which the model bench counts as a failed run. A 1 GOhm resistor from load_bias to VSS (0.5 nA against 20 uA) gives the first Newton step a path.
 
 ## Model
 
