@@ -86,7 +86,7 @@ make sim     # the drawn core, then every bench of the whole regulator and the m
 make test    # unit tests, the drawn core, the full signoff run of every configuration, signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run`, which also installs make, ngspice, Python, KLayout, Magic, Netgen, Icarus Verilog and patch where they are missing). It took 766 s on this 8-core machine from a clean clone. Longer runs stay out of CI:
+`make test` is what CI runs (`.ci/run`, which also installs make, ngspice, Python, KLayout, Magic, Netgen, Icarus Verilog and patch where they are missing). It took 708 s on this 8-core machine from a clean clone of commit 972c9ed. Longer runs stay out of CI:
 
 - `make crossings` runs the dc, loop, boot and range benches at the twelve crossing corners of `characterisation/crossings.toml` (about 1 minute, schematic).
 - `make characterise` runs the datasheet's characterisation (least stable load, VOUT against load, sleep load step, line step, slow boot) on the extracted core at the three corners, recorded in `doc/characterisation.md` (about 4 minutes).
