@@ -6,6 +6,22 @@ Rref vref_source vref 10k
 Rrange range_source range 1k
 .ends bench_drive
 
+* MODE PINS
+* REFSEL and TRIM[3:0] are static and referred to VIN, so each follows the
+* bench's VIN source through 1 kOhm, as a pin tied to VIN or VSS on the chip would.
+.subckt bench_mode vin_source refsel trim3 trim2 trim1 trim0 params: select=0 code=8
+Erefsel refsel_source 0 vin_source 0 {select}
+Rrefsel refsel_source refsel 1k
+Etrim3 trim3_source 0 vin_source 0 {floor(code / 8)}
+Etrim2 trim2_source 0 vin_source 0 {floor(code / 4) - 2 * floor(code / 8)}
+Etrim1 trim1_source 0 vin_source 0 {floor(code / 2) - 2 * floor(code / 4)}
+Etrim0 trim0_source 0 vin_source 0 {code - 2 * floor(code / 2)}
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
+.ends bench_mode
+
 * DOMAIN LOAD
 * The sink mirrors the bench current on load_bias, so an unpowered domain
 * draws nothing and VOUT never goes below ground. Vsense carries the load

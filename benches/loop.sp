@@ -3,12 +3,15 @@ Rufous-rail loop gain, broken between VOUT and the top of the divider
 .include $ROOT/circuits/ldo_core.spice
 .include $ROOT/circuits/rufous_rail.spice
 
-.param active=0 load=20u
+.param active=0 load=20u refsel=0 trim=8
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xcore vin 0 vref fb gate vout isense range ldo_core
-Xoutput vin vout 0 gate isense fb sense ldo_output
+Xmode vin_source refsel trim3 trim2 trim1 trim0 bench_mode select={refsel} code={trim}
+Xcore vin 0 refin fb gate vout isense range pbias ldo_core
+Xreference vin 0 en vrefi ref_ok pbias ldo_reference
+Xselect vin 0 vref vrefi refsel ref_ok gate refin en ldo_select
+Xoutput vin vout 0 gate isense fb sense trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 

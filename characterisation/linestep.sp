@@ -5,13 +5,16 @@ Rufous-rail line step over the whole VIN range at each range's largest load
 
 * VIN from 1.62 to 1.98 V at 50 us and back at 250 us, 1 us edges. RANGE
 * follows the same steps, so an asserted range bit never sits above VIN.
-.param active=0 load=200u
+.param active=0 load=200u refsel=0 trim=8
 Vin vin_source 0 PWL(0 1.62 50u 1.62 51u 1.98 250u 1.98 251u 1.62)
 Vrange range_source 0 PWL(0 {active*1.62} 50u {active*1.62} 51u {active*1.98} 250u {active*1.98} 251u {active*1.62})
 Xdrive vin_source range_source vin vref range bench_drive
-* rufous_rail, with the core at the top level so that probes reach its nets
-Xcore vin 0 vref fb gate vout isense range ldo_core
-Xoutput vin vout 0 gate isense fb vout ldo_output
+Xmode vin_source refsel trim3 trim2 trim1 trim0 bench_mode select={refsel} code={trim}
+* rufous_rail, with its blocks at the top level so that probes reach their nets
+Xcore vin 0 refin fb gate vout isense range pbias ldo_core
+Xreference vin 0 en vrefi ref_ok pbias ldo_reference
+Xselect vin 0 vref vrefi refsel ref_ok gate refin en ldo_select
+Xoutput vin vout 0 gate isense fb vout trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 

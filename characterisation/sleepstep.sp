@@ -3,12 +3,17 @@ Rufous-rail sleep load step, 20 to 200 uA and back with 1 us edges
 .include $ROOT/circuits/ldo_core.spice
 .include $ROOT/circuits/rufous_rail.spice
 
+.param refsel=0 trim=8
+
 Vin vin_source 0 {vdd}
 Vrange range_source 0 0
 Xdrive vin_source range_source vin vref range bench_drive
-* rufous_rail, with the core at the top level so that probes reach its nets
-Xcore vin 0 vref fb gate vout isense range ldo_core
-Xoutput vin vout 0 gate isense fb vout ldo_output
+Xmode vin_source refsel trim3 trim2 trim1 trim0 bench_mode select={refsel} code={trim}
+* rufous_rail, with its blocks at the top level so that probes reach their nets
+Xcore vin 0 refin fb gate vout isense range pbias ldo_core
+Xreference vin 0 en vrefi ref_ok pbias ldo_reference
+Xselect vin 0 vref vrefi refsel ref_ok gate refin en ldo_select
+Xoutput vin vout 0 gate isense fb vout trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias PWL(0 20u 50u 20u 51u 200u 300u 200u 301u 20u)
 

@@ -1,8 +1,8 @@
-.subckt ldo_divider VOUT FB VSS
+.subckt ldo_divider SENSE FB VSS VIN TRIM3 TRIM2 TRIM1 TRIM0
 
 * TOP HALF
 * Both halves are ten identical units of 120 kOhm (w 0.35, l 120), so the ratio is 0.5 by construction.
-XRT1 VOUT T1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+XRT1 SENSE T1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=120
@@ -27,7 +27,7 @@ XRB10 B9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * LEAD CAPACITOR
 * Sized to the FB node (amplifier input and string parasitics) so the tap stays at 0.5 up to 1 MHz.
-* The bottom plate (c0) goes on VOUT to keep its substrate parasitic off FB.
-XCL VOUT FB sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* The top plate comes first. The met3 plate goes on SENSE, so its substrate parasitic stays off FB.
+XCL FB SENSE sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 .ends ldo_divider

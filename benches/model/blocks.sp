@@ -14,8 +14,9 @@ Rufous-rail block runs for the model, closed loop and held amplifier at each ope
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
-Xcore vin 0 vref fb gate vout isense range ldo_core
-Xoutput vin vout 0 gate isense fb sense ldo_output
+Xmode vin_source refsel trim3 trim2 trim1 trim0 bench_mode select=0 code=8
+Xcore vin 0 vref fb gate vout isense range pbias ldo_core
+Xoutput vin vout 0 gate isense fb sense trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias {load}
 Vinject sense vout dc 0 ac 1
@@ -27,8 +28,9 @@ Vinject sense vout dc 0 ac 1
 Vin_held vin_held_source 0 {vdd}
 Vrange_held range_held_source 0 {active*vdd}
 Xdrive_held vin_held_source range_held_source vin_held vref_held range_held bench_drive
-Xheld vin_held 0 vref_held fb_held gate_held vout_held isense_held range_held ldo_core
-Xoutput_held vin_held vout_held 0 gate_held isense_held tap_held vout_held ldo_output
+Xheld vin_held 0 vref_held fb_held gate_held vout_held isense_held range_held pbias_held ldo_core
+Xmode_held vin_held_source refsel_held trim3_held trim2_held trim1_held trim0_held bench_mode select=0 code=8
+Xoutput_held vin_held vout_held 0 gate_held isense_held tap_held vout_held trim3_held trim2_held trim1_held trim0_held ldo_output
 Vgate_held gate_held 0 dc 0.9 ac 0
 Vfb_held fb_held 0 dc 0.6 ac 1
 Vout_held vout_held 0 dc 1.2
