@@ -4,7 +4,8 @@ BENCHES := dc iq loop boot range function loadstep psrr model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # The layout scripts need the klayout module: $(PYTHON_EXE) where it has one, else the venv's
-KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+KLAYOUT_PYTHON := $(shell [ -n "$(PYTHON_EXE)" ] && "$(PYTHON_EXE)" -c 'import klayout.db, klayout.lay' 2>/dev/null \
+	&& echo "$(PYTHON_EXE)" || echo $(PYTHON))
 CORE_GDS := build/gds/ldo_core.gds
 
 .PHONY: all sim ringing unit layout signoff test crossings clean

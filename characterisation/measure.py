@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the characterisation benches, read from the wrdata files of each deck."""
-
 import argparse
 import math
 import os
@@ -158,7 +156,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES) + ["lightload"])
     parser.add_argument("--file", action="append", help="wrdata file, repeatable; relative to $SIGNOFF_DIR")
     parser.add_argument("--edges", default="", help="event times, comma separated (50u,300u)")

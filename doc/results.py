@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Results table of a signoff run, one column per corner, for the README and the datasheet.
-
-Usage: doc/results.py build/signoff/rufous_rail/spec/values.csv signoff/rufous_rail.toml
-The tables in README.md and doc/datasheet.md are this script's output for the run
-that they name.
-"""
-
 import csv
 import math
 import sys

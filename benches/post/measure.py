@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the rufous-rail benches, read from the ngspice wrdata files that each deck writes."""
-
 import argparse
 import math
 import os
@@ -418,7 +416,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--file", action="append", help="wrdata file, repeatable; relative to $SIGNOFF_DIR (default: the bench's own files)")
     parser.add_argument("--edges", default="", help="event times, comma separated (100u,300u)")
