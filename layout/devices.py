@@ -1,5 +1,3 @@
-"""SKY130 layers and the few device shapes that the core's cells are drawn from."""
-
 import klayout.db as db
 
 # GDS LAYERS

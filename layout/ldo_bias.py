@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (CUT, LI, LICON, MET1, MET2, NPC, NSDM, NWELL, POLY, Row, box, cuts, li_to_met1, new_layout,
-                     pin_box, poly_contact, res_high_po, tap_row, VIA1, via1)
+from devices import (CUT, LI, LICON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, Row, box, cuts, li_to_met1,
+                     new_layout, pin_box, poly_contact, res_high_po, tap_row, VIA1, via1, via2)
 
 WIDTH, HEIGHT = 51.4, 69.6
 RAIL = 1.4
@@ -18,16 +18,48 @@ RES_X, RES_PITCH = 1.2, 2.2
 RES_Y, RES_LENGTH = 3.8, 62.0
 
 # VERTICAL LINES
-NGATE_X, PBIAS_X = 17.75, 18.5
-VIN_X, NACT_X, NBIAS_X = 48.4, 49.2, 50.0
+RSRC_X, NGATE_X, PBIAS_X = 17.0, 17.75, 18.5
+VIN_X, VSS_X, NACT_X, NBIAS_X = 48.4, 49.0, 49.2, 50.0
+PBIAS_PORT_X = 18.0   # met3 drop to the bottom edge
 
 # DEVICE COLUMN
 LEFT = 19.4
 MIRROR_Y = 2.6
-LOGIC_N, LOGIC_P = 43.5, 49.765   # bottom of the NMOS row, top of the PMOS row
-GATE_TRACKS = (46.0, 46.75, 47.4)  # met2 in the gap between the logic rows
-P_TRACK = 49.3
-ROW_TOPS = {"A": 67.895, "B": 64.895, "C": 60.885, "D": 57.885, "E": 53.875}
+LOGIC_N, LOGIC_P = 40.75, 47.015   # bottom of the NMOS row, top of the PMOS row
+GATE_TRACKS = (43.25, 44.0, 44.65)  # met2 in the gap between the logic rows
+P_TRACK = 46.55
+
+# BETA MULTIPLIER NMOS
+# Two rows of four-gate islands, one letter a gate: B a finger of XM2, A a finger of XM1,
+# and dummies on rsrc (R), VSS (V) or ngate (N). Every finger sits second from one end of
+# its island, so XM1 and XM2 see the same diffusion. A, B and N share the ngate strap
+# between the rows, and the other dummies are tied on the far side of their row.
+BETA_ROWS = [
+    [("RBBR", ("rsrc", "rsrc", "PBIAS", "rsrc", "rsrc")),
+     ("NAVV", ("ngate", "ngate", "VSS", "VSS", "VSS")),
+     ("RBBR", ("rsrc", "rsrc", "PBIAS", "rsrc", "rsrc"))],
+    [("RBBR", ("rsrc", "rsrc", "PBIAS", "rsrc", "rsrc")),
+     ("VVAN", ("VSS", "VSS", "VSS", "ngate", "ngate")),
+     ("RBBR", ("rsrc", "rsrc", "PBIAS", "rsrc", "rsrc"))],
+]
+BETA_FINGER, BETA_LENGTH = 4.0, 2.0
+ON_STRAP = "BAN"
+
+# PMOS ROWS
+# Gates marked P are on the PBIAS strap, and the others are dummies tied to VIN (V), NBIAS
+# (N) or nact (A). Every row has a dummy at both ends like the XMP1/XMP2 rows, and the
+# fingers of XMS (row C) and XMA (rows C to F) take positions whose diffusion averages that
+# of XMP2, which uses every position once.
+PMOS_ROWS = {   # top of diffusion, gates, net of each strip
+    "A": (67.895, "VPPPPPPPPV", "VIN VIN ngate VIN PBIAS VIN PBIAS VIN ngate VIN VIN"),
+    "B": (64.895, "VPPPPPPPPV", "VIN VIN PBIAS VIN ngate VIN ngate VIN PBIAS VIN VIN"),
+    "C": (60.885, "NPPPPPPPPA", "NBIAS NBIAS VIN NBIAS VIN nact VIN NBIAS VIN nact nact"),
+    "D": (57.885, "VPPPPPPPPV", "VIN VIN nact VIN nact VIN nact VIN nact VIN VIN"),
+    "E": (53.875, "VPPPPPPPPV", "VIN VIN nact VIN nact VIN nact VIN nact VIN VIN"),
+    "F": (50.825, "VPPVVPPPPV", "VIN VIN nact VIN VIN VIN nact VIN nact VIN VIN"),
+}
+STRAP_PAIRS = [("A", "B"), ("C", "D"), ("E", "F")]   # upper row, lower row around a PBIAS strap
+BUS_Y = {"ngate": 0.55, "PBIAS": 1.45, "NBIAS": 0.55, "nact": 1.45}   # above the row's bottom
 
 
 def column(cell, x, bottom, top, layer=MET1, width=0.26):
@@ -63,10 +95,6 @@ def to_rail(row, indices, y):
     """Run source columns out of the row to a tap bar or rail centred at y."""
     for index in indices:
         column(row.cell, row.strip_x(index), y, row.bottom if y < row.bottom else row.top)
-
-
-def strips(row, indices):
-    return [row.strip_x(index) for index in indices]
 
 
 def bus(cell, xs, y, left=None, right=None):
@@ -111,107 +139,139 @@ def draw(layout):
         box(cell, MET1, x0 - 0.295, y - 0.5, x1 + 0.295, y + 0.5)
     bottom_vss, bottom_rsrc = heads[0][0], heads[7][0]
     box(cell, MET1, bottom_vss[0] - 0.295, RAIL - 0.2, bottom_vss[0] + 0.295, bottom_vss[1])
-    rsrc_y = MIRROR_Y + 0.7
-    via1(cell, bottom_rsrc[0], rsrc_y)
 
     # BETA MULTIPLIER NMOS
-    # Islands from left to right: dummy, XM2, XM1, XM2, XM1, XM2, dummy. XM1's VSS
-    # sources and XM2's rsrc sources never share a strip.
-    kind = "nfet_01v8_lvt"
-    islands, x = [], LEFT
-    for count in (1, 2, 1, 4, 1, 2, 1):
-        islands.append(Row(cell, kind, x, MIRROR_Y, 4.0, 2.0, count))
-        x = islands[-1].right + 0.3
-    dummy_left, pair_left, xm1_left, middle, xm1_right, pair_right, dummy_right = islands
-    top = middle.top
-    box(cell, NSDM, LEFT - 0.125, MIRROR_Y - 0.125, dummy_right.right + 0.125, top + 0.125)
-    tap_row(cell, "ptap", 0.5, RAIL / 2 - TAP / 2, dummy_right.right, RAIL / 2 + TAP / 2)
+    beta, strap_y = [], MIRROR_Y + BETA_FINGER + 0.55
+    for number, islands in enumerate(BETA_ROWS):
+        y = MIRROR_Y if number == 0 else strap_y + 0.55
+        x, drawn = LEFT, []
+        for letters, nets in islands:
+            drawn.append((Row(cell, "nfet_01v8_lvt", x, y, BETA_FINGER, BETA_LENGTH, len(letters)), letters, nets))
+            x = drawn[-1][0].right + 0.3
+        box(cell, NSDM, LEFT - 0.125, y - 0.125, x - 0.3 + 0.125, y + BETA_FINGER + 0.125)
+        beta.append(drawn)
+    tap_row(cell, "ptap", 0.5, RAIL / 2 - TAP / 2, beta[0][-1][0].right, RAIL / 2 + TAP / 2)
 
-    # dummies and VSS sources
-    for row in (dummy_left, dummy_right):
-        row.gate_contact(0, MIRROR_Y - 0.5, metal=True)
-        column(cell, row.gate_x(0), RAIL - 0.2, MIRROR_Y - 0.5, width=0.29)
-        to_rail(row, (0, 1), RAIL - 0.2)
-    to_rail(xm1_left, (0,), RAIL - 0.2)
-    to_rail(xm1_right, (1,), RAIL - 0.2)
-
-    # ngate strap, XM1 drains tied to it
-    strap_y = top + 0.5
-    strap(cell, pair_left.gates[0][0], pair_right.gates[1][1], strap_y)
-    for row in islands[1:-1]:
-        reach(row, range(len(row.gates)), strap_y)
-    for row, index in ((xm1_left, 1), (xm1_right, 0)):
-        column(cell, row.strip_x(index), top, strap_y, LI, 0.17)
-    pad(cell, xm1_left.gate_x(0), strap_y)
-    track(cell, NGATE_X - 0.15, xm1_left.gate_x(0) + 0.16, strap_y)
+    # ngate strap between the rows, with XM1's drains on it
+    first, last = beta[0][0][0], beta[0][-1][0]
+    strap(cell, first.gates[1][0], last.gates[-2][1], strap_y)
+    for row, letters, nets in beta[0] + beta[1]:
+        reach(row, [index for index, letter in enumerate(letters) if letter in ON_STRAP], strap_y)
+        for strip, net in enumerate(nets):
+            if net == "ngate":
+                edge = row.top if row.bottom < strap_y else row.bottom
+                column(cell, row.strip_x(strip), min(edge, strap_y), max(edge, strap_y), LI, 0.17)
+    pad(cell, first.gate_x(1), strap_y)
+    track(cell, NGATE_X - 0.15, first.gate_x(1) + 0.16, strap_y)
     via1(cell, NGATE_X, strap_y)
 
-    # rsrc and pbias buses
-    rsrc = strips(pair_left, (0, 2)) + strips(middle, (0, 2, 4)) + strips(pair_right, (0, 2))
-    bus(cell, rsrc, rsrc_y, left=bottom_rsrc[0] - 0.16)
-    pbias_y = MIRROR_Y + 2.0
-    bus(cell, strips(pair_left, (1,)) + strips(middle, (1, 3)) + strips(pair_right, (1,)), pbias_y,
-        left=PBIAS_X - 0.16)
-    via1(cell, PBIAS_X, pbias_y)
+    # dummies, tied on the far side of their row
+    for number, row_islands in enumerate(beta):
+        for row, letters, nets in row_islands:
+            y = row.bottom - 0.5 if number == 0 else row.top + 0.5
+            for index, letter in enumerate(letters):
+                if letter in ON_STRAP:
+                    continue
+                row.gate_contact(index, y, metal=letter == "V" and number == 0)
+                left, right = row.strip_x(index), row.strip_x(index + 1)
+                box(cell, LI, left - 0.085, y - 0.085, right + 0.085, y + 0.085)
+                edge = row.bottom if number == 0 else row.top
+                for x in (left, right):
+                    column(cell, x, min(edge, y), max(edge, y), LI, 0.17)
+                if letter == "V" and number == 0:
+                    column(cell, row.gate_x(index), RAIL - 0.2, y, width=0.29)
+
+    # rsrc, PBIAS and VSS buses over each row
+    rsrc_ys, pbias_ys = [], []
+    for number, row_islands in enumerate(beta):
+        bottom = row_islands[0][0].bottom
+        buses = {"rsrc": bottom + 0.7, "PBIAS": bottom + 2.0, "VSS": bottom + 3.3}
+        xs = {net: [] for net in buses}
+        for row, letters, nets in row_islands:
+            for strip, net in enumerate(nets):
+                if net == "VSS" and number == 0:
+                    column(cell, row.strip_x(strip), RAIL - 0.2, row.bottom)
+                elif net in xs:
+                    xs[net].append(row.strip_x(strip))
+        bus(cell, xs["rsrc"], buses["rsrc"], left=RSRC_X - 0.15)
+        via1(cell, RSRC_X, buses["rsrc"])
+        bus(cell, xs["PBIAS"], buses["PBIAS"], left=(PBIAS_PORT_X if number == 0 else PBIAS_X) - 0.2)
+        via1(cell, PBIAS_X, buses["PBIAS"])
+        if xs["VSS"]:
+            bus(cell, xs["VSS"], buses["VSS"], right=VSS_X + 0.15)
+            via1(cell, VSS_X, buses["VSS"])
+        rsrc_ys.append(buses["rsrc"])
+        pbias_ys.append(buses["PBIAS"])
+    pbias_y = pbias_ys[0]
+    column(cell, RSRC_X, rsrc_ys[0] - 0.15, rsrc_ys[-1] + 0.15, MET2, 0.3)
+
+    # resistor string to rsrc
+    box(cell, MET2, bottom_rsrc[0] - 0.16, rsrc_ys[0] - 0.15, RSRC_X, rsrc_ys[0] + 0.15)
+    via1(cell, bottom_rsrc[0], rsrc_ys[0])
+
+    # PBIAS out to the bottom edge
+    via2(cell, PBIAS_PORT_X, pbias_y)
+    box(cell, MET3, PBIAS_PORT_X - 0.2, 0, PBIAS_PORT_X + 0.2, pbias_y + 0.165)
+    ports["PBIAS"] = (MET3, db.DBox(PBIAS_PORT_X - 0.2, 0, PBIAS_PORT_X + 0.2, PORT))
 
     # PMOS ROWS
-    # Every gate here is pbias. Rows pair up around a shared strap, and the pairs share
-    # an n-tap bar that carries their sources.
     kind = "pfet_01v8"
-    rows = {name: Row(cell, kind, LEFT, row_top - 2.0, 2.0, 2.5, 10) for name, row_top in ROW_TOPS.items()}
-    bars = {"T1": ROW_TOPS["B"] - 2.0 - 0.8 - TAP / 2, "T2": ROW_TOPS["D"] - 2.0 - 0.8 - TAP / 2,
-            "T3": ROW_TOPS["E"] - 2.0 - 1.1 - TAP / 2}
-    tap_row(cell, "ntap", LEFT, HEIGHT - RAIL / 2 - TAP / 2, rows["A"].right, HEIGHT - RAIL / 2 + TAP / 2)
+    rows = {name: Row(cell, kind, LEFT, top - 2.0, 2.0, 2.5, len(gates)) for name, (top, gates, _) in PMOS_ROWS.items()}
+    bars = {"T1": rows["B"].bottom - 0.8 - TAP / 2, "T2": rows["D"].bottom - 0.8 - TAP / 2,
+            "T3": rows["F"].bottom - 0.8 - TAP / 2}
+    outer = {"A": HEIGHT - RAIL + 0.2, "B": bars["T1"], "C": bars["T1"], "D": bars["T2"], "E": bars["T2"],
+             "F": bars["T3"]}
+    right = rows["A"].right
+    tap_row(cell, "ntap", LEFT, HEIGHT - RAIL / 2 - TAP / 2, right, HEIGHT - RAIL / 2 + TAP / 2)
     for y in bars.values():
-        tap_row(cell, "ntap", LEFT, y - TAP / 2, rows["A"].right, y + TAP / 2)
-        box(cell, MET1, rows["A"].right - 0.15, y - 0.145, VIN_X + 0.15, y + 0.145)
+        tap_row(cell, "ntap", LEFT, y - TAP / 2, right, y + TAP / 2)
+        box(cell, MET1, right - 0.15, y - 0.145, VIN_X + 0.15, y + 0.145)
     column(cell, VIN_X, bars["T3"] - 0.145, HEIGHT - RAIL + 0.2, width=0.3)
-    box(cell, NWELL, LEFT - 0.4, LOGIC_P - 2.265, rows["A"].right + 0.4, HEIGHT - 0.3)
+    box(cell, NWELL, LEFT - 0.4, LOGIC_P - 2.265, right + 0.4, HEIGHT - 0.3)
 
-    # XMP1 and XMP2, common centroid with VIN dummies
-    a, b = rows["A"], rows["B"]
-    to_rail(a, (0, 1, 3, 5, 7, 9, 10), HEIGHT - RAIL + 0.2)
-    to_rail(b, (0, 1, 3, 5, 7, 9, 10), bars["T1"])
-    for index in (0, 9):
-        a.gate_contact(index, a.top + 0.4, metal=True)
-        b.gate_contact(index, b.bottom - 0.4, metal=True)
-        column(cell, b.gate_x(index), bars["T1"], b.bottom - 0.4, width=0.29)
-    strap_ab = a.bottom - 0.5
-    a.strap_gates(list(range(1, 9)), strap_ab)
-    reach(b, range(1, 9), strap_ab)
-    for row, ngate, pbias in ((a, (2, 8), (4, 6)), (b, (4, 6), (2, 8))):
-        bus(cell, strips(row, ngate), row.bottom + 0.55, left=NGATE_X - 0.16)
-        bus(cell, strips(row, pbias), row.bottom + 1.45, left=PBIAS_X - 0.16)
-        via1(cell, NGATE_X, row.bottom + 0.55)
-        via1(cell, PBIAS_X, row.bottom + 1.45)
-
-    # XMA and XMS
-    c, d, e = rows["C"], rows["D"], rows["E"]
-    to_rail(c, (1, 3, 5, 7, 9), bars["T1"])
-    to_rail(d, (0, 2, 4, 6, 8, 10), bars["T2"])
-    to_rail(e, (0, 2, 4, 6, 8, 10), bars["T2"])
-    strap_cd, strap_e = c.bottom - 0.5, e.bottom - 0.5
-    c.strap_gates(list(range(10)), strap_cd)
-    reach(d, range(10), strap_cd)
-    e.strap_gates(list(range(10)), strap_e)
-    bus(cell, strips(c, (0, 2, 4)), c.bottom + 1.45, right=NACT_X + 0.16)
-    bus(cell, strips(c, (6, 8, 10)), c.bottom + 0.55, right=WIDTH - PORT)
-    for row in (d, e):
-        bus(cell, strips(row, (1, 3, 5, 7, 9)), row.bottom + 1.0, right=NACT_X + 0.16)
-    for y in (c.bottom + 1.45, d.bottom + 1.0, e.bottom + 1.0):
-        via1(cell, NACT_X, y)
-    via1(cell, NBIAS_X, c.bottom + 0.55)
-    ports["NBIAS"] = port(cell, c.bottom + 0.55, "NBIAS")
-
-    # pbias straps
-    for row, y, index in ((a, strap_ab, 1), (c, strap_cd, 0), (e, strap_e, 0)):
-        x = row.gates[index][0] + 0.2
+    # PBIAS straps, each shared by a pair of rows
+    for upper, lower in STRAP_PAIRS:
+        y = rows[upper].bottom - 0.5
+        rows[upper].strap_gates([index for index, gate in enumerate(PMOS_ROWS[upper][1]) if gate == "P"], y)
+        reach(rows[lower], [index for index, gate in enumerate(PMOS_ROWS[lower][1]) if gate == "P"], y)
+        x = rows[upper].gates[1][0] + 0.2
         li_to_met1(cell, x, y)
         box(cell, MET1, PBIAS_X - 0.15, y - 0.145, x, y + 0.145)
 
+    # sources to the VIN bars, dummies on the far side of each row, drains on buses
+    lines = {"ngate": NGATE_X, "PBIAS": PBIAS_X, "nact": NACT_X, "NBIAS": NBIAS_X}
+    for name, (_, gates, nets) in PMOS_ROWS.items():
+        row, nets = rows[name], nets.split()
+        bar = outer[name]
+        edge = row.top if bar > row.top else row.bottom
+        contact_y = edge + (0.4 if bar > row.top else -0.4)
+        to_rail(row, [strip for strip, net in enumerate(nets) if net == "VIN"], bar)
+        for index, gate in enumerate(gates):
+            if gate == "V":
+                row.gate_contact(index, contact_y, metal=True)
+                column(cell, row.gate_x(index), min(bar, contact_y), max(bar, contact_y), width=0.29)
+            elif gate != "P":
+                row.gate_contact(index, contact_y)
+                left, right_x = row.strip_x(index), row.strip_x(index + 1)
+                box(cell, LI, left - 0.085, contact_y - 0.085, right_x + 0.085, contact_y + 0.085)
+                for x in (left, right_x):
+                    column(cell, x, min(edge, contact_y), max(edge, contact_y), LI, 0.17)
+        drains = sorted({net for net in nets if net != "VIN"}, key=lambda net: BUS_Y[net])
+        for net in drains:
+            y = row.bottom + (1.0 if len(drains) == 1 else BUS_Y[net])
+            xs = [row.strip_x(strip) for strip, net_of in enumerate(nets) if net_of == net]
+            if lines[net] < LEFT:
+                bus(cell, xs, y, left=lines[net] - 0.16)
+            else:
+                bus(cell, xs, y, right=WIDTH - PORT if net == "NBIAS" else lines[net] + 0.16)
+            via1(cell, lines[net], y)
+            if net == "NBIAS":
+                ports["NBIAS"] = port(cell, y, "NBIAS")
+    c = rows["C"]
+
     # channel lines
-    column(cell, NGATE_X, strap_y - 0.13, a.bottom + 0.55 + 0.13, width=0.3)
-    column(cell, PBIAS_X, pbias_y - 0.13, a.bottom + 1.45 + 0.13, width=0.3)
+    column(cell, NGATE_X, strap_y - 0.13, rows["A"].bottom + 0.55 + 0.13, width=0.3)
+    column(cell, PBIAS_X, pbias_y - 0.13, rows["A"].bottom + 1.45 + 0.13, width=0.3)
 
     # LOGIC
     # Drains of inverters with 0.5 um gates are joined in li across the gap, since met1
@@ -219,9 +279,9 @@ def draw(layout):
     gate_low, gate_mid, gate_high = GATE_TRACKS
     t4 = LOGIC_N - 0.5 - TAP / 2
     tap_row(cell, "ptap", LEFT + 0.2, t4 - TAP / 2, 40.0, t4 + TAP / 2)
-    vss_x = dummy_right.strip_x(1)
-    box(cell, MET1, 39.8, t4 - 0.145, vss_x + 0.15, t4 + 0.145)
-    column(cell, vss_x, top, t4 + 0.145, width=0.3)
+    box(cell, MET1, 39.8, t4 - 0.145, VSS_X + 0.15, t4 + 0.145)
+    via1(cell, VSS_X, t4)
+    column(cell, VSS_X, RAIL - 0.2, t4 + 0.13, MET2, 0.3)
     t3 = bars["T3"]
 
     # start-up, XMU over XMD

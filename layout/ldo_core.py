@@ -66,17 +66,17 @@ def draw(layout):
     box(core, MET2, vss.left, vss.bottom, miller_x + 1.0, vss.top)
     pin_box(core, MET2, vss.left, vss.bottom, vss.left + 2.0, vss.top, "VSS")
     # The two VIN rails sit at different heights, so a met3 strap in the slot joins
-    # them, above the RANGE riser.
+    # them, above the RANGE riser, and runs on to the top edge for the pin.
     amp_vin, bias_vin = amp_ports["VIN"][1], bias_ports["VIN"][1]
     strap_left = bias_x - SLOT + 0.2
-    box(core, MET3, strap_left, min(amp_vin.bottom, bias_vin.bottom), strap_left + STRAP,
-        max(amp_vin.top, bias_vin.top))
+    top = max(miller.dbbox().height(), amp_vin.top, bias_vin.top)   # the core's top edge
+    box(core, MET3, strap_left, min(amp_vin.bottom, bias_vin.bottom), strap_left + STRAP, top)
     for rail, left, right in ((amp_vin, amp_vin.right - 6.0, strap_left), (bias_vin, strap_left, bias_x + 6.0)):
         box(core, MET3, left, rail.bottom, right, rail.top)
     for left in (amp_vin.right - 5.9, bias_x + 0.3):
         rail = amp_vin if left < bias_x else bias_vin
         cuts(core, VIA2, left, rail.bottom + 0.15, left + 5.4, rail.top - 0.15, 0.2, 0.2, axis="x")
-    pin_box(core, MET3, strap_left, bias_vin.bottom, strap_left + STRAP, bias_vin.top, "VIN")
+    pin_box(core, MET3, strap_left, top - 1.0, strap_left + STRAP, top, "VIN")
 
     # The Cc top plate is GATE, so the GATE track lands on its upper left corner.
     plate = miller_ports["GATE"][1]
@@ -112,15 +112,16 @@ def draw(layout):
                 via2_stack(core, x, y, TRACK)
 
     # PORTS
-    # RANGE drops through the slot between the error amplifier and the bias to the bottom edge.
+    # FB, VREF, PBIAS and RANGE enter on the bottom edge, under the error amplifier and the
+    # bias, where the divider and the reference sit. RANGE drops through the slot between them.
     layer, shape = bias_ports["RANGE"]
     range_x = bias_x - SLOT / 2
     box(core, MET2, range_x - 0.3, shape.bottom, shape.right, shape.top)
     via2(core, range_x, middle(shape))
     box(core, MET3, range_x - 0.3, 0, range_x + 0.3, middle(shape) + 0.3)
     pin_box(core, MET3, range_x - 0.3, 0, range_x + 0.3, 1.0, "RANGE")
-    for name in ("VREF", "FB"):
-        layer, shape = amp_ports[name]
+    for name, (layer, shape) in (("VREF", amp_ports["VREF"]), ("FB", amp_ports["FB"]),
+                                 ("PBIAS", bias_ports["PBIAS"])):
         pin_box(core, layer, shape.left, shape.bottom, shape.right, shape.top, name)
     for name, (layer, shape) in (("GATE", gate_right), ("VOUT", miller_ports["VOUT"]), ("ISENSE", miller_ports["ISENSE"])):
         pin_box(core, layer, shape.left, shape.bottom, shape.right, shape.top, name)

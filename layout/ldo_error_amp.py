@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LI, LVTN, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA1, Row, box, cuts, label,
-                     li_to_met1, new_layout, pin_box, poly_contact, tap_row, via1)
+from devices import (CUT, LI, LICON, LVTN, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA1, Row, box, cuts,
+                     label, li_to_met1, new_layout, pin_box, poly_contact, tap_row, via1, via2)
 
 # INPUT PAIR
 PAIR_DEVICES = {"A": ("FB", "MIRROR"), "B": ("VREF", "GATE")}   # XM1, XM2: gate and drain nets
@@ -16,6 +16,14 @@ PAIR_FINGER, PAIR_LENGTH = 10.0, 4.0
 TAIL_FINGER = 10.0   # XMT1 to XMT4, one finger each
 DIODE_FINGER = 10.0  # XMT of ldo_bias
 TAIL_LENGTH = 2.0
+# Four-gate islands, left to right, with the net of each strip. T is a tail copy, X the bias
+# diode, V a dummy on VSS and N a dummy on NBIAS. Each unit is second from one end of its
+# island, so the diode and every copy see the same diffusion on both sides.
+TAIL_ISLANDS = [
+    ("VTTV", ("VSS", "VSS", "TAIL", "VSS", "VSS")),
+    ("NXVV", ("NBIAS", "NBIAS", "VSS", "VSS", "VSS")),
+    ("VTTV", ("VSS", "VSS", "TAIL", "VSS", "VSS")),
+]
 
 # MIRROR LOAD AND HOLD DEVICE
 MIRROR_FINGER, MIRROR_LENGTH = 10.0, 2.0
@@ -27,6 +35,9 @@ TAP_GAP = 0.3     # diffusion to tap
 DIFF_GAP = 0.27   # diffusion to diffusion
 TRACK = 0.5       # met2 track height
 PORT = 1.0        # port stub length
+# FB and VREF drop on met3 to the bottom edge, beside the tail, towards the divider
+DROPS = {"FB": 1.0, "VREF": 2.0}
+DROP = 0.4        # met3 width
 
 
 def column(cell, layer, x, y0, y1, width=0.26):
@@ -68,13 +79,17 @@ def draw(layout):
     ports = {}
 
     # FLOORPLAN
+    # The tail row sets the width, and the pair is centred over it.
     column_left = 0.4                                   # ptap columns at the block sides
-    pair_left = column_left + TAP + TAP_GAP
+    tail_left = column_left + TAP + TAP_GAP
+    island_width = 2 * 0.29 + 4 * TAIL_LENGTH + 3 * 0.28
+    tail_width = len(TAIL_ISLANDS) * island_width + (len(TAIL_ISLANDS) - 1) * DIFF_GAP
+    width = tail_left + tail_width + TAP_GAP + TAP + column_left
     pair_width = 2 * (2 * 0.29 + PAIR_LENGTH + DIFF_GAP) + 2 * 0.29 + 4 * PAIR_LENGTH + 3 * 0.28
-    width = pair_left + pair_width + TAP_GAP + TAP + column_left
+    pair_left = (width - pair_width) / 2
     tail_bottom = RAIL + 0.9
     tail_top = tail_bottom + max(TAIL_FINGER, DIODE_FINGER)
-    strap_y = tail_top + 0.5
+    strap_y = tail_top + 0.55                           # clear of the dummy gates' end caps
     tail_net_y = tail_top + 1.3
     tap_b = tail_top + 1.9
     pair_bottom = tap_b + TAP + 0.9
@@ -115,6 +130,7 @@ def draw(layout):
         tap_y = tap_b + TAP / 2 if number == 0 else tap_c + TAP / 2
         for dummy in (left, right):
             tie_dummy(dummy, 0, contact_y, tap_y)
+        dummies = (left, right)
         box(cell, NSDM, left.left - 0.125, y - 0.125, right.right + 0.125, y + PAIR_FINGER + 0.125)
         rows.append(main)
     box(cell, LVTN, pair_left + 0.29 - 0.18, pair_bottom - 0.18,
@@ -138,16 +154,21 @@ def draw(layout):
             via1(cell, x, y)
             stubs[net].append(x)
     for net, y in gate_tracks.items():
-        track(cell, 0, max(stubs[net]) + 0.16, y)
-        pin_box(cell, MET2, 0, y - TRACK / 2, PORT, y + TRACK / 2, net)
-        ports[net] = (MET2, db.DBox(0, y - TRACK / 2, PORT, y + TRACK / 2))
+        x = DROPS[net]
+        track(cell, x - 0.2, max(stubs[net]) + 0.16, y)
+        via2(cell, x, y)
+        box(cell, MET3, x - DROP / 2, 0, x + DROP / 2, y + 0.165)
+        ports[net] = (MET3, db.DBox(x - DROP / 2, 0, x + DROP / 2, PORT))
 
     # pair drains to the MIRROR and GATE tracks over each row
-    verticals = {"MIRROR": centre - 3.64, "GATE": centre + 3.64}
+    # The tracks cross all four fingers of a row, and the verticals that take them up to
+    # the mirror run over the dummies, so both sides of the pair carry the same metal.
+    verticals = {"MIRROR": dummies[0].gate_x(0), "GATE": dummies[1].gate_x(0)}
     for row, fingers in zip(rows, PAIR_ROWS):
         drain_tracks = {"MIRROR": row.bottom + 3.5, "GATE": row.bottom + 6.5}
         for net, y in drain_tracks.items():
-            track(cell, row.strip_x(0) - 0.16, row.strip_x(len(fingers)) + 0.16, y)
+            start, end = min(row.strip_x(0), verticals[net]), max(row.strip_x(len(fingers)), verticals[net])
+            track(cell, start - 0.16, end + 0.16, y)
             via1(cell, verticals[net], y)
         for strip in range(0, len(fingers) + 1, 2):
             nets = {PAIR_DEVICES[fingers[index]][1] for index in (strip - 1, strip) if 0 <= index < len(fingers)}
@@ -166,38 +187,42 @@ def draw(layout):
     label(cell, MET1, rows[0].strip_x(1), channel + 1.6, "TAIL", pin=False)
 
     # TAIL COPIES AND BIAS DIODE
-    # The copies' TAIL strip lies under the pair's first source column, which runs straight down to it.
-    tail_left = rows[0].strip_x(1) - (0.29 + 2 * TAIL_LENGTH + 0.28 + 0.14)
-    copies = Row(cell, "nfet", tail_left, tail_bottom, TAIL_FINGER, TAIL_LENGTH, 3)
-    diode = Row(cell, "nfet", copies.right + DIFF_GAP, tail_bottom, DIODE_FINGER, TAIL_LENGTH, 1)
-    others = Row(cell, "nfet", diode.right + DIFF_GAP, tail_bottom, TAIL_FINGER, TAIL_LENGTH, 3)
-    box(cell, NSDM, copies.left - 0.125, tail_bottom - 0.125, others.right + 0.125, tail_top + 0.125)
-    for x in (copies.left - TAP_GAP - TAP, others.right + TAP_GAP):
-        tap_row(cell, "ptap", x, RAIL / 2 + TAP / 2, x + TAP, tap_b)
-        box(cell, LI, x, RAIL / 2 - 0.1, x + TAP, RAIL / 2 + TAP / 2 + 0.2)
-        box(cell, LI, x, tap_b - 0.2, x + TAP, tap_b + 0.2)
-    tie_dummy(copies, 0, tail_bottom - 0.5, RAIL / 2)
-    tie_dummy(others, 2, tail_bottom - 0.5, RAIL / 2)
+    islands, x = [], tail_left
+    for letters, nets in TAIL_ISLANDS:
+        finger = DIODE_FINGER if "X" in letters else TAIL_FINGER
+        islands.append((Row(cell, "nfet", x, tail_bottom, finger, TAIL_LENGTH, len(letters)), letters, nets))
+        x = islands[-1][0].right + DIFF_GAP
+    box(cell, NSDM, tail_left - 0.125, tail_bottom - 0.125, x - DIFF_GAP + 0.125, tail_top + 0.125)
 
-    # sources down to VSS, drains up to the TAIL net
-    for row, strip in ((copies, 0), (copies, 1), (copies, 3), (diode, 0), (others, 0), (others, 2), (others, 3)):
-        column(cell, MET1, row.strip_x(strip), RAIL / 2, row.bottom)
-    column(cell, MET1, copies.strip_x(2), copies.top, tail_net_y + 0.2)
-    column(cell, MET1, others.strip_x(1), others.top, tail_net_y + 0.2)
-    track(cell, copies.strip_x(2) - 0.16, rows[0].strip_x(3) + 0.16, tail_net_y, 0.4)
-    for x in (copies.strip_x(2), others.strip_x(1), rows[0].strip_x(3)):
+    # dummies and sources to VSS, TAIL drains up to the pair, NBIAS strips to the strap
+    tail_x = [rows[0].strip_x(1), rows[0].strip_x(3)]
+    for row, letters, nets in islands:
+        for index, letter in enumerate(letters):
+            if letter == "V":
+                tie_dummy(row, index, tail_bottom - 0.5, RAIL / 2)
+            else:
+                box(cell, POLY, row.gates[index][0], row.top, row.gates[index][1], strap_y)
+        for strip, net in enumerate(nets):
+            if net == "VSS":
+                column(cell, MET1, row.strip_x(strip), RAIL / 2, row.bottom)
+            elif net == "TAIL":
+                column(cell, MET1, row.strip_x(strip), row.top, tail_net_y + 0.2)
+                tail_x.append(row.strip_x(strip))
+            else:
+                column(cell, LI, row.strip_x(strip), row.top, strap_y + 0.085, 0.17)
+    track(cell, min(tail_x) - 0.16, max(tail_x) + 0.16, tail_net_y, 0.4)
+    for x in tail_x:
         via1(cell, x, tail_net_y)
 
-    # gates and diode drain on one NBIAS strap
-    copies.strap_gates([1, 2], strap_y)
-    diode.strap_gates([0], strap_y)
-    others.strap_gates([0, 1], strap_y)
-    strap_left, strap_right = copies.gates[1][0], others.gates[1][1]
+    # gates, the diode's drain and its dummy on one NBIAS strap
+    strap_left = islands[0][0].gates[islands[0][1].index("T")][0]
+    strap_right = islands[-1][0].gates[islands[-1][1].rindex("T")][1]
     box(cell, POLY, strap_left, strap_y - 0.165, strap_right, strap_y + 0.165)
     box(cell, NPC, strap_left - 0.1, strap_y - 0.265, strap_right + 0.1, strap_y + 0.265)
+    cuts(cell, LICON, strap_left + 0.08, strap_y - 0.165, strap_right - 0.08, strap_y + 0.165, CUT, 0.17, axis="x")
     box(cell, LI, strap_left, strap_y - 0.085, strap_right, strap_y + 0.085)
-    column(cell, LI, diode.strip_x(1), diode.top, strap_y + 0.085, 0.17)
-    ports["NBIAS"] = strap_out(cell, others.gate_x(1), strap_y, width, "NBIAS")
+    last = islands[-1][0]
+    ports["NBIAS"] = strap_out(cell, last.gate_x(islands[-1][1].rindex("T")), strap_y, width, "NBIAS")
 
     # MIRROR LOAD
     mirror_width = 2 * 0.29 + 2 * MIRROR_LENGTH + 0.28
@@ -245,13 +270,16 @@ def draw(layout):
     ports["READY"] = strap_out(cell, hold.gate_x(1), ready_y, width, "READY")
 
     # GATE tracks over the mirror rows and the hold drain
+    # The upper track crosses both fingers of its row, and the link between the rows runs
+    # beside the dummies, so XM3 and XM4 carry the same metal.
     low_gate, high_gate = low.bottom + 2.5, high.bottom + 2.5
-    track(cell, low.gate_x(1) - 0.16, hold.strip_x(1) + 0.16, low_gate)
-    track(cell, high.strip_x(0) - 0.16, low.gate_x(1) + 0.16, high_gate)
+    link_x = (low.right + DIFF_GAP + dummy_width + hold.left) / 2
+    track(cell, low.strip_x(2) - 0.16, hold.strip_x(1) + 0.16, low_gate)
+    track(cell, high.strip_x(0) - 0.16, link_x + 0.16, high_gate)
     for x, y in ((low.strip_x(2), low_gate), (hold.strip_x(1), low_gate), (high.strip_x(0), high_gate),
-                 (low.gate_x(1), low_gate), (low.gate_x(1), high_gate)):
+                 (link_x, low_gate), (link_x, high_gate)):
         via1(cell, x, y)
-    column(cell, MET1, low.gate_x(1), low_gate, high_gate, 0.3)
+    column(cell, MET1, link_x, low_gate, high_gate, 0.3)
 
     return cell, ports
 

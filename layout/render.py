@@ -1,5 +1,3 @@
-"""Writes a PNG of a GDS with the kit's layer colours: render.py GDS PNG [WIDTH]."""
-
 import os
 import sys
 
