@@ -1,6 +1,6 @@
 CONFIG := signoff/rufous_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc iq loop boot range function loadstep psrr model
+BENCHES := dc iq loop boot range function loadstep psrr reference trim model
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # The layout scripts need the klayout module: $(PYTHON_EXE) where it has one, else the venv's
@@ -61,7 +61,7 @@ crossings: CORNERS := ss_1v62_0c ff_1v62_85c_passives_low ss_1v62_85c_passives_l
 crossings:
 	@mkdir -p build/crossings; rm -f build/crossings/*.log; failed=""; \
 	for corner in $(CORNERS); do \
-	  for bench in dc loop boot range; do \
+	  for bench in dc loop boot range reference; do \
 	    log=build/crossings/$$bench.$$corner.log; \
 	    echo "== $$bench $$corner"; \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 >$$log 2>&1 || failed="$$failed $$bench/$$corner"; \
