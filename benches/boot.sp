@@ -18,13 +18,15 @@ Xoutput vin vout 0 gate isense fb vout trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias 20u
 
-.save v(vout) v(xcore.xbias.rsrc)
+.save v(vout) v(xcore.xbias.rsrc) v(vrefi) v(vin_source)
 .control
 tran 0.1u 400u 0 0.2u uic
 let vout = v(vout)
 let rsrc = v(xcore.xbias.rsrc)
+let vrefi = v(vrefi)
+let vin = v(vin_source)
 set wr_singlescale
 set wr_vecnames
-wrdata boot.dat vout rsrc
+wrdata boot.dat vout rsrc vrefi vin
 .endc
 .end

@@ -91,5 +91,23 @@ if running
 else
   echo "reference: not running at the end of the start-up run (rsrc $&rsrc_final V, REF_OK $&ok_final V, A $&a_final V)"
 end
+
+* VREFI AT THE VIN AND TEMPERATURE ENDS
+* In the same run, so a mismatch sample keeps its draw, and after the analyses
+* above, which run at the corner's own temperature.
+foreach temperature 0 85
+  option temp = $temperature
+  foreach supply 1.62 1.98
+    alter vin dc = $supply
+    op
+    let running = (v(xcore.xbias.rsrc) gt 0.03) and (v(xcore.xbias.rsrc) lt 0.07) and (v(ref_ok) gt 0.8 * v(vin_source)) and (v(xreference.a) gt 0.35)
+    if running
+      let vrefi = v(vrefi)
+      print vrefi
+    else
+      echo "reference: operating point in the zero state at $temperature C, $supply V"
+    end
+  end
+end
 .endc
 .end

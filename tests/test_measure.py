@@ -109,6 +109,46 @@ def test_boot_figures(tmp_path, capsys):
     assert result["vout_min"][0] == pytest.approx(0.0, abs=1e-9)
 
 
+def boot_with_vrefi(vrefi_final, vin_final=1.8):
+    """VIN ramps to vin_final in 10 us; VREFI steps to vrefi_final at 15 us and rings down with tau 2 us."""
+    time = grid(300 * MICRO, 0.1 * MICRO)
+    vin = [vin_final * min(1.0, t / (10 * MICRO)) for t in time]
+    vrefi = [0.0 if t < 15 * MICRO else vrefi_final * (1 + 0.5 * math.exp(-(t - 15 * MICRO) / (2 * MICRO))) for t in time]
+    vout = [0.0 if t < 30 * MICRO else 1.2 * (1 - math.exp(-(t - 30 * MICRO) / (20 * MICRO))) for t in time]
+    rsrc = [0.0 if t < 8 * MICRO else 0.046 for t in time]
+    return {"time": time, "vout": vout, "rsrc": rsrc, "vrefi": vrefi, "vin": vin}
+
+
+def test_boot_vrefi_startup_known_answer(tmp_path, capsys):
+    path = write_waves(tmp_path / "boot.dat", boot_with_vrefi(0.6))
+    assert run("boot", path) == 0
+    result = figures(capsys)
+    # VIN passes 1.62 V at 9 us, and the overshoot of 50% decays into 1% at 15 + 2 ln 50 us
+    assert result["vrefi_startup_us"][0] == pytest.approx(15 + 2 * math.log(50) - 9, rel=5e-3)
+
+
+def test_boot_counts_the_vrefi_startup_from_vin_at_1v62(tmp_path, capsys):
+    path = write_waves(tmp_path / "boot.dat", boot_with_vrefi(0.6, vin_final=1.98))
+    assert run("boot", path) == 0
+    result = figures(capsys)
+    assert result["vrefi_startup_us"][0] == pytest.approx(15 + 2 * math.log(50) - 10 * 1.62 / 1.98, rel=5e-3)
+
+
+def test_boot_gives_no_vrefi_figure_with_the_reference_off(tmp_path, capsys):
+    path = write_waves(tmp_path / "boot.dat", boot_with_vrefi(0.0))
+    assert run("boot", path) == 0
+    result = figures(capsys)
+    assert "vrefi_startup_us" not in result
+    assert "settle_us" in result
+
+
+def test_boot_refuses_vrefi_without_vin(tmp_path):
+    waves = boot_with_vrefi(0.6)
+    del waves["vin"]
+    path = write_waves(tmp_path / "boot.dat", waves)
+    assert run("boot", path) == 1
+
+
 def test_boot_of_a_reference_that_never_starts(tmp_path, capsys):
     time = grid(400 * MICRO, MICRO)
     path = write_waves(tmp_path / "boot.dat", {"time": time, "vout": [0.3] * len(time), "rsrc": [0.001] * len(time)})

@@ -275,7 +275,7 @@ def test_run_known_answer(tmp_path):
     assert min(found["vout_trimmed"]) == pytest.approx(1.196296 - 0.002 - 0.0018, abs=1e-6)
     assert max(found["trimmed_error_pct"]) == pytest.approx(100 * (1.2 - (1.196296 - 0.0038)) / 1.2, abs=1e-4)
     assert len(found["trim_step_pct"]) == 15
-    assert found["vrefi"] == [pytest.approx(0.6)]
+    assert found["vrefi"] == [pytest.approx(0.6)] * 10
 
 
 def test_run_with_the_wrong_code_fails(tmp_path):

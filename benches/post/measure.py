@@ -6,6 +6,8 @@ import sys
 
 VOUT_NOMINAL = 1.2
 REFERENCE_ON_V = 0.02  # rsrc sits near 46 mV when the beta multiplier runs
+VREFI_ON_V = 0.3  # the bandgap's zero-current state, or EN low, leaves VREFI near 0 V
+VIN_LOW = 1.62  # the specification's lowest VIN, from which the reference's start-up is counted
 
 
 class MeasureError(Exception):
@@ -184,13 +186,22 @@ def boot(stem, waves, args):
         print(f"measure boot: reference still off at {end:g} s", file=sys.stderr)
         return [("ref_on_us", (end - time[0]) * 1e6)]
     rsrc_final = mean(time, rsrc, end - args.final_window, end)
-    return [
+    figures = [
         ("settle_us", settle_time(time, vout, time[0], end, final, 0.03 * final) * 1e6),
         ("ref_on_us", first_crossing(time, rsrc, rsrc_final / 2) * 1e6),
         ("vout_min", minimum(time, vout, time[0], end)),
         ("vout_peak", max(vout)),
         ("vout_final", final),
     ]
+    # The on-die reference runs only with REFSEL = 1. With EN low VREFI stays
+    # near 0 V and gives no figure, so a row that reads it finds none.
+    if "vrefi" in waves:
+        vrefi, vin = waves["vrefi"], column(waves, "vin")
+        vrefi_final = mean(time, vrefi, end - args.final_window, end)
+        if vrefi_final > VREFI_ON_V:
+            start = first_crossing(time, vin, VIN_LOW)
+            figures.append(("vrefi_startup_us", settle_time(time, vrefi, start, end, vrefi_final, 0.01 * vrefi_final) * 1e6))
+    return figures
 
 
 def range_change(stem, waves, args):

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Trim search of one corner or mismatch sample: the code nearest 1.200 V at 27 C and VIN 1.8 V, then that code over VIN, temperature and sleep load."""
-
 import argparse
 import math
 import os
@@ -358,6 +356,7 @@ def judge(folder, refsel):
     ]
     if refsel:
         figures.append(("vrefi", value(untrimmed, "vrefi")))
+        figures += [("vrefi", value(points[point], "vrefi")) for point in points]
     return figures
 
 
@@ -374,7 +373,7 @@ def refsel_setting(argument):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("step", nargs="?", choices=["choose"], help="the code choice alone, called from the deck")
     parser.add_argument("folder", nargs="?", type=Path)
     parser.add_argument("--refsel", default="1")
