@@ -1,23 +1,40 @@
 // Real-number model of the rufous-rail regulator, with parameters from block runs of its transistors.
 `timescale 1ns / 1ps
 
-// The loop with its divider input brought out as SENSE, as ldo_output does in the
-// netlist, so that a bench can inject in series between VOUT and the divider.
+// The loop with its divider input brought out as SENSE, as the macro does, so that
+// a bench can inject in series between VOUT and the divider.
 module rufous_rail_loop (
-  input  real  VIN,
-  output real  VOUT,
-  input  real  VSS,
-  input  real  VREF,
-  input  logic RANGE,  // 1 selects active
-  input  real  SENSE,  // divider top
-  input  real  LOAD    // current drawn from VOUT by the domain (A)
+  input  real        VIN,
+  output real        VOUT,
+  input  real        VSS,
+  input  real        VREF,
+  input  logic       RANGE,   // 1 selects active
+  input  real        SENSE,   // divider top
+  input  logic       REFSEL,  // 1 selects the on-die reference
+  input  logic [3:0] TRIM,    // divider tap, 8 gives VOUT = 2 VREF
+  input  real        LOAD     // current drawn by the domain at its capacitor (A)
 );
 
   localparam int SLEEP_LOW = 0, SLEEP_HIGH = 1, ACTIVE_LOW = 2, ACTIVE_HIGH = 3;
   localparam int POINTS = 4;
+  localparam int CODES = 16;
+  localparam int MIDDLE_CODE = 8;
+
+  // FIXED RULES
+  // READY's last inverter holds it low from VIN of 0.5 V, so the model drops it there.
+  localparam real READY_DROP_V = 0.5;
+  // The bench's sink in triode: share = tanh(v / knee), knee 0.18 V at 5 mA and
+  // scaling as the 0.31 power of the current, fitted to a DC sweep of bench_load
+  // alone at tt at 200 uA and 5 mA.
+  localparam real SINK_KNEE_V = 0.177;
+  localparam real SINK_KNEE_A = 5e-3;
+  localparam real SINK_KNEE_POWER = 0.31;
 
   // BLOCK-RUN PARAMETERS
-  real cc, cload, beta, rdiv, vin_run;
+  real cc, cload, beta, rdiv, vin_run, rroute;
+  real vrefi, ready_vin, refok_delay, hold_drop, swing_vgs_sleep, swing_vgs_active;
+  real kick_up, kick_down, kick_tau_up, kick_tau_down;
+  real tap [CODES];
   real load [POINTS];
   real vout_op [POINTS], vgate_op [POINTS], vfb_op [POINTS], vref_op [POINTS];
   real gm1 [POINTS], ro1 [POINTS], cgate [POINTS], iup [POINTS], idown [POINTS];
@@ -26,9 +43,14 @@ module rufous_rail_loop (
   // STATE
   real step_ns = 10.0;   // integration step; benches may change it between runs
   real gate;             // pass gate against VSS
-  real miller;           // charge state of Cc, gate side less the Rz side
-  real vout;             // against VSS
-  real pass_current, miller_current, ground_current, supply_current;
+  real miller;           // voltage across Cc, gate side less the Rz side
+  real vout;             // VOUT pin against VSS
+  real rail;             // domain capacitor against VSS, behind the routing
+  real kick, kick_tau;   // range kick on FB and its decay
+  real pass_current, miller_current, ground_current, supply_current, drawn_current;
+  bit  ready, clamped, unknown;
+  realtime ready_time, reference_start;
+  logic last_range, last_refsel;
   event stepped;         // VOUT has taken its new value
 
   // PARAMETER FILE
@@ -44,13 +66,26 @@ module rufous_rail_loop (
   endfunction
 
   task automatic store(input string key, input real value);
-    int cut, p;
+    int cut, p, code;
     string name;
     if (key == "cc") cc = value;
     if (key == "cload") cload = value;
     if (key == "beta") beta = value;
     if (key == "rdiv") rdiv = value;
     if (key == "vin") vin_run = value;
+    if (key == "rroute") rroute = value;
+    if (key == "vrefi") vrefi = value;
+    if (key == "ready_vin") ready_vin = value;
+    if (key == "refok_delay") refok_delay = value;
+    if (key == "hold_drop") hold_drop = value;
+    if (key == "swing_vgs_sleep") swing_vgs_sleep = value;
+    if (key == "swing_vgs_active") swing_vgs_active = value;
+    if (key == "kick_up") kick_up = value;
+    if (key == "kick_down") kick_down = value;
+    if (key == "kick_tau_up") kick_tau_up = value;
+    if (key == "kick_tau_down") kick_tau_down = value;
+    for (code = 0; code < CODES; code++)
+      if (key == $sformatf("tap_%0d", code)) tap[code] = value;
     p = -1;
     for (cut = 1; cut < key.len() - 1 && p < 0; cut++)
       if (key[cut] == "_") begin
@@ -80,7 +115,10 @@ module rufous_rail_loop (
     string line, key;
     real value, nan;
     nan = not_a_number();
-    cc = nan; cload = nan; beta = nan; rdiv = nan; vin_run = nan;
+    cc = nan; cload = nan; beta = nan; rdiv = nan; vin_run = nan; rroute = nan;
+    vrefi = nan; ready_vin = nan; refok_delay = nan; hold_drop = nan; swing_vgs_sleep = nan; swing_vgs_active = nan;
+    kick_up = nan; kick_down = nan; kick_tau_up = nan; kick_tau_down = nan;
+    for (p = 0; p < CODES; p++) tap[p] = nan;
     for (p = 0; p < POINTS; p++) begin
       load[p] = nan; vout_op[p] = nan; vgate_op[p] = nan; vfb_op[p] = nan; vref_op[p] = nan;
       gm1[p] = nan; ro1[p] = nan; cgate[p] = nan; iup[p] = nan; idown[p] = nan;
@@ -96,8 +134,16 @@ module rufous_rail_loop (
       end
     end
     $fclose(handle);
-    if (missing(cc) || missing(cload) || missing(beta) || missing(rdiv) || missing(vin_run))
-      $fatal(1, "rufous_rail: %s lacks cc, cload, beta, rdiv or vin", path);
+    if (missing(cc) || missing(cload) || missing(beta) || missing(rdiv) || missing(vin_run) || missing(rroute))
+      $fatal(1, "rufous_rail: %s lacks cc, cload, beta, rdiv, vin or rroute", path);
+    if (missing(vrefi) || missing(ready_vin) || missing(refok_delay) || missing(hold_drop))
+      $fatal(1, "rufous_rail: %s lacks vrefi, ready_vin, refok_delay or hold_drop", path);
+    if (missing(kick_up) || missing(kick_down) || missing(kick_tau_up) || missing(kick_tau_down))
+      $fatal(1, "rufous_rail: %s lacks a range kick", path);
+    if (missing(swing_vgs_sleep) || missing(swing_vgs_active))
+      $fatal(1, "rufous_rail: %s lacks the gate's swing in dropout", path);
+    for (p = 0; p < CODES; p++)
+      if (missing(tap[p])) $fatal(1, "rufous_rail: %s lacks tap_%0d", path, p);
     for (p = 0; p < POINTS; p++)
       if (missing(load[p]) || missing(vout_op[p]) || missing(vgate_op[p]) || missing(vfb_op[p])
           || missing(vref_op[p]) || missing(gm1[p]) || missing(ro1[p]) || missing(cgate[p])
@@ -148,11 +194,13 @@ module rufous_rail_loop (
   // PASS DEVICE
   // gm and gds follow power laws of the drain current between the measured points,
   // and Vsg(I) is the integral of 1/gm, so the curve is continuous across both
-  // ranges. The lower segment runs from sleep_low to sleep_high, the upper one
-  // from active_low to active_high, and each extends past its ends.
-  localparam int LOWER = 0, UPPER = 1;
-  real seg_current [2], seg_gm [2], seg_gds [2], seg_vsg [2], seg_vsd [2];
-  real gm_power [2], gds_power [2];
+  // ranges. The lower segment runs from sleep_low to sleep_high and extends below
+  // it, the upper one from active_low to active_high. Above active_high the
+  // channel follows a square law with the same current and gm, because a power
+  // law fitted in moderate inversion grows without bound when the gate falls to 0.
+  localparam int LOWER = 0, UPPER = 1, TOP = 2;
+  real seg_current [3], seg_gm [3], seg_gds [3], seg_vsg [3], seg_vsd [3];
+  real gm_power [3], gds_power [3];
   real rest [POINTS];
 
   function automatic real drain(input int p);  // pass current at a measured point
@@ -171,7 +219,7 @@ module rufous_rail_loop (
   function automatic real channel_current(input real vsg);
     real k, bracket;
     int seg;
-    seg = vsg > seg_vsg[UPPER] ? UPPER : LOWER;
+    seg = vsg > seg_vsg[TOP] ? TOP : (vsg > seg_vsg[UPPER] ? UPPER : LOWER);
     k = gm_power[seg];
     if (k > 0.999999 && k < 1.000001)
       return seg_current[seg] * $exp(seg_gm[seg] / seg_current[seg] * (vsg - seg_vsg[seg]));
@@ -193,7 +241,7 @@ module rufous_rail_loop (
       pass_gds = 0.0;
       return 0.0;
     end
-    seg = channel > seg_current[UPPER] ? UPPER : LOWER;
+    seg = channel > seg_current[TOP] ? TOP : (channel > seg_current[UPPER] ? UPPER : LOWER);
     ratio = channel / seg_current[seg];
     gm = seg_gm[seg] * $pow(ratio, gm_power[seg]);
     gds = seg_gds[seg] * $pow(ratio, gds_power[seg]);
@@ -204,6 +252,24 @@ module rufous_rail_loop (
     pass_gm = gm * early * t;
     pass_gds = gds * t + channel * early * (1.0 - t * t) * 2.0 / vdsat;
     return channel * early * t;
+  endfunction
+
+  // Current from VIN into VOUT with its slopes against the gate and VOUT. With
+  // VOUT above VIN the channel conducts backwards, with VOUT as its source.
+  real pass_by_gate, pass_by_vout;
+
+  function automatic real pass_branch(input real vin, input real g, input real v);
+    real current;
+    if (vin >= v) begin
+      current = pass_device(vin - g, vin - v);
+      pass_by_gate = -pass_gm;
+      pass_by_vout = -pass_gds;
+      return current;
+    end
+    current = pass_device(v - g, v - vin);
+    pass_by_gate = pass_gm;
+    pass_by_vout = -(pass_gm + pass_gds);
+    return -current;
   endfunction
 
   task automatic prepare;
@@ -219,24 +285,125 @@ module rufous_rail_loop (
     end
     seg_vsg[LOWER] = vin_run - vgate_op[SLEEP_LOW];
     seg_vsg[UPPER] = vsg_of(LOWER, seg_current[UPPER]);
+    seg_current[TOP] = drain(ACTIVE_HIGH);
+    seg_gm[TOP] = gm_pass[ACTIVE_HIGH];
+    seg_gds[TOP] = gds_pass[ACTIVE_HIGH];
+    seg_vsd[TOP] = vin_run - vout_op[ACTIVE_HIGH];
+    seg_vsg[TOP] = vsg_of(UPPER, seg_current[TOP]);
+    gm_power[TOP] = 0.5;
+    gds_power[TOP] = gds_power[UPPER];
     for (p = 0; p < POINTS; p++)
       rest[p] = vgate_op[p] - ro1[p] * amplifier_current(gm1[p] * (vfb_op[p] - vref_op[p]), iup[p], idown[p]);
   endtask
 
+  // DOMAIN LOAD
+  // LOAD is the current set for the domain. Like the bench's sink, the domain
+  // draws less once its capacitor falls under about 0.6 V, and nothing at 0.
+  real load_slope;
+
+  function automatic real domain_load(input real amps, input real v);
+    real knee, t;
+    if (amps <= 0.0) begin
+      load_slope = 0.0;
+      return 0.0;
+    end
+    knee = SINK_KNEE_V * $pow(amps / SINK_KNEE_A, SINK_KNEE_POWER);
+    if (v <= 0.0) begin
+      load_slope = amps / knee;
+      return 0.0;
+    end
+    t = $tanh(v / knee);
+    load_slope = amps * (1.0 - t * t) / knee;
+    return amps * t;
+  endfunction
+
+  // INPUTS
+  function automatic bit known_real(input real value);
+    return value == value && value < 1e30 && value > -1e30;
+  endfunction
+
+  // SENSE is tied to VOUT at the pin, so while the model flags VOUT its own flag
+  // comes back on SENSE. Only an unknown SENSE under a known VOUT stops the loop.
+  function automatic bit inputs_known;
+    if ($isunknown(RANGE) || $isunknown(REFSEL) || $isunknown(TRIM)) return 0;
+    if (!known_real(VIN) || !known_real(VSS) || !known_real(LOAD)) return 0;
+    if (REFSEL == 1'b0 && !known_real(VREF)) return 0;
+    if (!known_real(SENSE) && !unknown) return 0;
+    return 1;
+  endfunction
+
+  // START-UP
+  // READY rises once VIN reaches the level at which the transistors' READY rose
+  // in their 10 us boot, and falls under READY_DROP_V. Until then the gate is held
+  // at VIN. In the second mode REF_OK follows refok_delay after the reference is
+  // enabled with READY high, and until then the select block's clamp keeps the
+  // gate hold_drop under VIN.
+  task automatic start_up(input real vin);
+    if (vin < READY_DROP_V) ready = 0;
+    if (!ready && vin >= ready_vin) begin
+      ready = 1;
+      ready_time = $realtime;
+    end
+    if (REFSEL && !last_refsel) reference_start = $realtime;
+    last_refsel = REFSEL;
+    clamped = ready && REFSEL && $realtime < (ready_time > reference_start ? ready_time : reference_start)
+                                            + refok_delay * 1e9;
+  endtask
+
   // ONE STEP
-  // Backward Euler on the gate and VOUT nodes. Cc and Rz in series become one
-  // conductance with a source, and the pass device is linearised at the present
-  // state, so the stiff Rz-Cc pole never limits the step.
+  // Backward Euler on the gate, VOUT and the domain capacitor. Cc and Rz in series
+  // become one conductance with a source, and the pass device, the amplifier and
+  // the load are linearised at the present state. A held or limited gate is fixed
+  // and the other two nodes are solved again, so the Miller charge is conserved.
+  real a [3][3], b [3];
+
+  task automatic solve_nodes(input bit gate_fixed, input real gate_value, output real g_next, output real v_next, output real r_next);
+    real det, b1, b2;
+    if (gate_fixed) begin
+      g_next = gate_value;
+      b1 = b[1] - a[1][0] * gate_value;
+      b2 = b[2] - a[2][0] * gate_value;
+      det = a[1][1] * a[2][2] - a[1][2] * a[2][1];
+      v_next = (b1 * a[2][2] - a[1][2] * b2) / det;
+      r_next = (a[1][1] * b2 - a[2][1] * b1) / det;
+    end else begin
+      det = a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1])
+          - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+          + a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0]);
+      g_next = (b[0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1])
+              - a[0][1] * (b[1] * a[2][2] - a[1][2] * b[2])
+              + a[0][2] * (b[1] * a[2][1] - a[1][1] * b[2])) / det;
+      v_next = (a[0][0] * (b[1] * a[2][2] - a[1][2] * b[2])
+              - b[0] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+              + a[0][2] * (a[1][0] * b[2] - b[1] * a[2][0])) / det;
+      r_next = (a[0][0] * (a[1][1] * b[2] - b[1] * a[2][1])
+              - a[0][1] * (a[1][0] * b[2] - b[1] * a[2][0])
+              + b[0] * (a[1][0] * a[2][1] - a[1][1] * a[2][0])) / det;
+    end
+  endtask
+
+  real sense_offset;
+
   task automatic advance;
-    real dt, vin, vfb, vref, w, g1, r1, cg, up, down, r_z, g_c, gate_rest;
-    real i_pass, di_dgate, di_dvout, i_amp, di_dfb;
-    real a11, a12, a21, a22, b1, b2, det, gate_next, vout_next;
+    real dt, vin, vref, fb_ratio, vfb, w, g1, r1, cg, up, down, r_z, g_c, gate_rest, floor_v;
+    real i_pass, i_amp, di_dfb, i_load;
+    real gate_next, vout_next, rail_next;
     int low;
     dt = step_ns * 1e-9;
     vin = VIN - VSS;
-    vfb = beta * (SENSE - VSS);
-    vref = VREF - VSS;
+    start_up(vin);
+    vref = REFSEL ? vrefi : VREF - VSS;
+    fb_ratio = beta * tap[TRIM] / tap[MIDDLE_CODE];
+    sense_offset = known_real(SENSE) ? SENSE - VSS - vout : 0.0;
     low = RANGE ? ACTIVE_LOW : SLEEP_LOW;
+
+    // range kick, from the pair's tail stepping under FB
+    if (RANGE !== last_range) begin
+      kick = kick + (RANGE ? kick_up : kick_down);
+      kick_tau = RANGE ? kick_tau_up : kick_tau_down;
+    end
+    last_range = RANGE;
+    kick = kick * $exp(-dt / kick_tau);
 
     // range parameters at the present pass current
     w = span_weight(low, pass_current);
@@ -247,45 +414,66 @@ module rufous_rail_loop (
     down = geometric(idown[low], idown[low + 1], w);
     r_z = geometric(rz[low], rz[low + 1], w);
     gate_rest = linear(rest[low], rest[low + 1], w);
-    ground_current = linear(iq[low], iq[low + 1],
-                            (pass_current - drain(low)) / (drain(low + 1) - drain(low)));
-    if (ground_current < iq[low]) ground_current = iq[low];
+    vfb = fb_ratio * (vout + sense_offset) + kick;
+
+    // In dropout FB falls under VREF, the FB side of the pair takes the tail and
+    // the gate sinks onto the tail, one swing_vgs under FB.
+    floor_v = vfb - (RANGE ? swing_vgs_active : swing_vgs_sleep);
+    if (floor_v < 0.0) floor_v = 0.0;
+    if (clamped && floor_v < vin - hold_drop) floor_v = vin - hold_drop;
+    if (!ready) ground_current = 0.0;
+    else begin
+      ground_current = linear(iq[low], iq[low + 1], (pass_current - drain(low)) / (drain(low + 1) - drain(low)));
+      if (ground_current < iq[low]) ground_current = iq[low];
+    end
 
     // linearised devices
-    i_pass = pass_device(vin - gate, vin - vout);
-    di_dgate = -pass_gm;
-    di_dvout = -pass_gds;
-    i_amp = amplifier_current(g1 * (vfb - vref), up, down);
-    di_dfb = g1 * amplifier_slope(g1 * (vfb - vref), up, down);
+    i_pass = pass_branch(vin, gate, vout);
+    i_amp = ready ? amplifier_current(g1 * (vfb - vref), up, down) : 0.0;
+    di_dfb = ready ? g1 * amplifier_slope(g1 * (vfb - vref), up, down) : 0.0;
+    i_load = domain_load(LOAD, rail);
     g_c = 1.0 / (r_z + dt / cc);
 
     // gate: cg dg/dt = i_amp - (g - gate_rest) / r1 - i_miller
-    // vout: cload dv/dt = i_pass + i_miller - LOAD - v / rdiv
+    // vout: 0 = i_pass + i_miller - v / rdiv - (v - rail) / rroute
+    // rail: cload dr/dt = (v - rail) / rroute - load
     // i_miller = g_c (g - v - miller). FB follows VOUT's step on top of SENSE, so the
     // loop is implicit whether SENSE is VOUT itself or VOUT with a source in series.
-    a11 = cg / dt + 1.0 / r1 + g_c;
-    a12 = -g_c - di_dfb * beta;
-    b1 = cg / dt * gate + i_amp - di_dfb * beta * vout + gate_rest / r1 + g_c * miller;
-    a21 = -g_c - di_dgate;
-    a22 = cload / dt + g_c + 1.0 / rdiv - di_dvout;
-    b2 = cload / dt * vout + i_pass - di_dgate * gate - di_dvout * vout - g_c * miller - LOAD;
-    det = a11 * a22 - a12 * a21;
-    gate_next = (b1 * a22 - a12 * b2) / det;
-    vout_next = (a11 * b2 - a21 * b1) / det;
+    a[0][0] = cg / dt + 1.0 / r1 + g_c;
+    a[0][1] = -g_c - di_dfb * fb_ratio;
+    a[0][2] = 0.0;
+    b[0] = cg / dt * gate + i_amp - di_dfb * fb_ratio * vout + gate_rest / r1 + g_c * miller;
+    a[1][0] = -g_c - pass_by_gate;
+    a[1][1] = g_c + 1.0 / rdiv + 1.0 / rroute - pass_by_vout;
+    a[1][2] = -1.0 / rroute;
+    b[1] = i_pass - pass_by_gate * gate - pass_by_vout * vout - g_c * miller;
+    a[2][0] = 0.0;
+    a[2][1] = -1.0 / rroute;
+    a[2][2] = cload / dt + 1.0 / rroute + load_slope;
+    b[2] = cload / dt * rail - i_load + load_slope * rail;
 
-    if (gate_next > vin) gate_next = vin;
-    if (gate_next < 0.0) gate_next = 0.0;
+    // The hold and the amplifier's output swing bound the gate. VIN wins over the floor.
+    if (!ready) solve_nodes(1, vin, gate_next, vout_next, rail_next);
+    else begin
+      solve_nodes(0, 0.0, gate_next, vout_next, rail_next);
+      if (gate_next > vin || floor_v > vin) solve_nodes(1, vin, gate_next, vout_next, rail_next);
+      else if (gate_next < floor_v) solve_nodes(1, floor_v, gate_next, vout_next, rail_next);
+    end
+
     miller_current = g_c * (gate_next - vout_next - miller);
     miller = miller + dt * miller_current / cc;
     gate = gate_next;
     vout = vout_next;
-    pass_current = pass_device(vin - gate, vin - vout);
-    supply_current = pass_current + ground_current - vout / rdiv;
+    rail = rail_next;
+    drawn_current = domain_load(LOAD, rail);
+    pass_current = pass_branch(vin, gate, vout);
+    supply_current = pass_current + ground_current - (ready ? vout / rdiv : 0.0);
   endtask
 
   // START
-  // The loop starts at its operating point for the range and load it finds, so a
-  // top-level run needs no boot phase. VIN's own start-up is not modelled.
+  // With VIN up at time 0 the loop starts at its operating point for the range
+  // and load it finds, so a top-level run needs no boot phase. With VIN under
+  // READY's level it starts unpowered and boots as VIN rises.
   string path;
   int p_start;
   initial begin
@@ -294,17 +482,35 @@ module rufous_rail_loop (
     read_parameters(path);
     prepare();
     #0;
+    kick = 0.0;
+    kick_tau = kick_tau_up;
+    last_range = RANGE;
+    last_refsel = REFSEL;
+    reference_start = -1e30;
+    ready_time = -1e30;
+    unknown = 0;
     p_start = RANGE ? ACTIVE_LOW : SLEEP_LOW;
-    pass_current = LOAD + vout_op[p_start] / rdiv;
-    vout = vout_op[p_start];
-    gate = VIN - VSS - vsg_of(pass_current > seg_current[UPPER] ? UPPER : LOWER, pass_current);
+    if (known_real(VIN) && VIN - VSS >= ready_vin) begin
+      ready = 1;
+      pass_current = LOAD + vout_op[p_start] / rdiv;
+      vout = vout_op[p_start];
+      gate = VIN - VSS - vsg_of(pass_current > seg_current[UPPER] ? UPPER : LOWER, pass_current);
+    end else begin
+      ready = 0;
+      pass_current = 0.0;
+      vout = 0.0;
+      gate = 0.0;
+    end
+    rail = vout - rroute * domain_load(LOAD, vout);
     miller = gate - vout;
     forever begin
-      if (RANGE !== 1'b0 && RANGE !== 1'b1) begin
-        VOUT = not_a_number();
-      end else begin
+      if (inputs_known()) begin
         advance();
+        unknown = 0;
         VOUT = VSS + vout;
+      end else begin
+        unknown = 1;
+        VOUT = not_a_number();
       end
       -> stepped;
       #(step_ns);
@@ -318,14 +524,20 @@ module rufous_rail (
   output real  VOUT,
   input  real  VSS,
   input  real  VREF,
-  input  logic RANGE  // 1 selects active
+  input  logic RANGE,   // 1 selects active
+  input  real  SENSE,   // divider top, tied to VOUT at the pin
+  input  logic REFSEL,  // 1 selects the on-die reference
+  input  logic TRIM3,
+  input  logic TRIM2,
+  input  logic TRIM1,
+  input  logic TRIM0
 );
 
   real load_current = 0.0;  // domain current (A); a top-level run drives it by reference
 
   rufous_rail_loop loop (
-    .VIN(VIN), .VOUT(VOUT), .VSS(VSS), .VREF(VREF), .RANGE(RANGE),
-    .SENSE(VOUT), .LOAD(load_current)
+    .VIN(VIN), .VOUT(VOUT), .VSS(VSS), .VREF(VREF), .RANGE(RANGE), .SENSE(SENSE),
+    .REFSEL(REFSEL), .TRIM({TRIM3, TRIM2, TRIM1, TRIM0}), .LOAD(load_current)
   );
 
 endmodule

@@ -79,26 +79,66 @@ def test_loop_bench_on_a_known_loop(tmp_path):
     assert figures["pm_deg_sleep_low"] == pytest.approx(60.0, abs=1.0)
 
 
-def test_check_bench_counts_an_unknown_output(tmp_path):
+PARAMETERS = os.path.join(CASES, "model_params_tt.txt")
+TRANSISTORS = os.path.join(CASES, "model_transistors_tt.txt")
+
+
+def _check_bench(tmp_path, model=os.path.join(ROOT, "model/rufous_rail.sv"), parameters=PARAMETERS,
+                 transistors=TRANSISTORS):
+    return _icarus(tmp_path, "check_tb", [str(model), os.path.join(ROOT, "tests/model/check_tb.sv")],
+                   [f"+rufous_rail_params={parameters}", "+vin=1.8", f"+transistors={transistors}"])
+
+
+def _patched_model(tmp_path, patch):
     copy = tmp_path / "copy"
     shutil.copytree(os.path.join(ROOT, "model"), copy / "model")
-    subprocess.run(["patch", "-s", "-p1", "-i", os.path.join(CASES, "model_unknown_vout.patch")], cwd=copy, check=True)
-    code, text = _icarus(tmp_path, "check_tb",
-                         [str(copy / "model/rufous_rail.sv"), os.path.join(ROOT, "tests/model/check_tb.sv")],
-                         [f"+rufous_rail_params={os.path.join(CASES, 'model_params_tt.txt')}", "+vin=1.8", "+droop_mv=25"])
+    subprocess.run(["patch", "-s", "-p1", "-i", os.path.join(CASES, patch)], cwd=copy, check=True)
+    return copy / "model/rufous_rail.sv"
+
+
+def _failed(text):
+    return int(re.search(r"^checks_failed = (\d+)$", text, re.M).group(1))
+
+
+def test_model_passes_its_checks_on_the_stored_block_runs(tmp_path):
+    code, text = _check_bench(tmp_path)
+    assert code == 0
+    assert _failed(text) == 0
+    assert int(re.search(r"^checks_passed = (\d+)$", text, re.M).group(1)) >= 30
+
+
+def test_check_bench_counts_an_unknown_output(tmp_path):
+    code, text = _check_bench(tmp_path, model=_patched_model(tmp_path, "model_unknown_vout.patch"))
     assert code == 0
     assert re.search(r"^FAIL VOUT is not a number", text, re.M)
-    assert int(re.search(r"^checks_failed = (\d+)$", text, re.M).group(1)) >= 1
+    assert _failed(text) >= 1
     with pytest.raises(bench.BenchError):
         bench.bench_lines(text, "check_tb")
 
 
-def test_model_refuses_a_missing_parameter(tmp_path):
-    with open(os.path.join(CASES, "model_params_tt.txt")) as handle:
-        lines = [line for line in handle if not line.startswith("rz_active_high")]
+def test_check_bench_counts_a_model_stuck_after_an_unknown_input(tmp_path):
+    code, text = _check_bench(tmp_path, model=_patched_model(tmp_path, "model_stuck_unknown.patch"))
+    assert code == 0
+    assert re.search(r"^FAIL VOUT resumes", text, re.M)
+    assert _failed(text) >= 1
+
+
+@pytest.mark.parametrize("key", ["rz_active_high", "swing_vgs_active", "tap_15", "vrefi", "hold_drop", "kick_up"])
+def test_model_refuses_a_missing_parameter(tmp_path, key):
+    with open(PARAMETERS) as handle:
+        lines = [line for line in handle if line.split()[0] != key]
     short = tmp_path / "short.txt"
     short.write_text("".join(lines))
-    code, text = _icarus(tmp_path, "check_tb",
-                         [os.path.join(ROOT, "model/rufous_rail.sv"), os.path.join(ROOT, "tests/model/check_tb.sv")],
-                         [f"+rufous_rail_params={short}", "+vin=1.8", "+droop_mv=25"])
+    code, text = _check_bench(tmp_path, parameters=short)
+    assert code != 0
+
+
+def test_check_bench_refuses_a_missing_transistor_figure(tmp_path):
+    with open(TRANSISTORS) as handle:
+        lines = [line for line in handle if not line.startswith("release_active")]
+    short = tmp_path / "short.txt"
+    short.write_text("".join(lines))
+    code, text = _check_bench(tmp_path, transistors=short)
+    assert code != 0
+    code, text = _check_bench(tmp_path, transistors=tmp_path / "none.txt")
     assert code != 0

@@ -84,9 +84,10 @@ def test_fill_leaves_control_variables_and_needs_every_value():
         blocks.fill(text, {"root": "/p"})
 
 
-def test_both_templates_fill():
-    values = dict.fromkeys(["header", "netlist", "root", "separator", "miller_copies", "decap_copies"], "x")
-    for deck in ("blocks.sp", "step.sp"):
+def test_every_template_fills():
+    values = dict.fromkeys(["header", "netlist", "root", "vdd", "separator", "miller_copies", "decap_copies",
+                            "taps", "tap_columns"], "x")
+    for deck in blocks.DECKS:
         assert "${" not in blocks.fill((ROOT / "benches" / "model" / deck).read_text(), values)
 
 
@@ -199,13 +200,13 @@ def amplifier_data(gm1=6.5e-6, ro1=24e6, cgate=3.3 * PICO, cc=21.8 * PICO, iup=0
     gate_frequency = [10.0, 100.0, 1e3, 1e4]
     gate = {"frequency": gate_frequency, "y_re": [1 / ro1] * 4,
             "y_im": [2 * math.pi * f * (cgate + cc) for f in gate_frequency]}
-    held = {"v-sweep": [0.5, 0.6, 0.7], "held_rsrc": [rsrc] * 3, "held_gate": [-idown, 1e-13, iup]}
+    held = {"v-sweep": [-0.1, 0.1], "held_rsrc": [rsrc] * 2, "held_gate": [-idown, iup]}
     return loop, gate, held
 
 
 def test_amplifier_figures():
     loop, gate, held = amplifier_data()
-    figures = blocks.amplifier(loop, gate, held, 0.6, 21.8 * PICO)
+    figures = blocks.amplifier(loop, gate, held, 21.8 * PICO)
     assert figures["gm1"] == pytest.approx(6.5e-6)
     assert figures["ro1"] == pytest.approx(24e6)
     assert figures["cgate"] == pytest.approx(3.3 * PICO, rel=1e-6)
@@ -217,24 +218,25 @@ def test_amplifier_figures():
 def test_amplifier_with_a_wrong_sign_fails(change):
     loop, gate, held = amplifier_data(**change)
     with pytest.raises(MeasureError):
-        blocks.amplifier(loop, gate, held, 0.6, 21.8 * PICO)
+        blocks.amplifier(loop, gate, held, 21.8 * PICO)
 
 
 def test_amplifier_with_reference_off_fails():
     loop, gate, held = amplifier_data(rsrc=0.001)
     with pytest.raises(MeasureError):
-        blocks.amplifier(loop, gate, held, 0.6, 21.8 * PICO)
+        blocks.amplifier(loop, gate, held, 21.8 * PICO)
 
 
 def test_amplifier_without_sweep_point_fails():
     loop, gate, held = amplifier_data()
+    held["v-sweep"] = [-0.05, 0.05]
     with pytest.raises(MeasureError):
-        blocks.amplifier(loop, gate, held, 0.65, 21.8 * PICO)
+        blocks.amplifier(loop, gate, held, 21.8 * PICO)
 
 
 OPERATING_POINT = {"vin_pin": 1.8, "vout": 1.2034, "vgate": 1.1174, "vfb": 0.6017, "vref": 0.6, "vsense": 1.2034,
-                   "rsrc": 0.0472, "x_v": 0.66, "supply": 23.74e-6, "drawn": 22.18e-6, "divider": 0.5e-6,
-                   "gm_pass": 0.382e-3, "gds_pass": 8.2e-6}
+                   "vrail": 1.2033, "rsrc": 0.0472, "x_v": 0.66, "supply": 23.74e-6,
+                   "drawn": 22.18e-6, "divider": 0.5e-6, "gm_pass": 0.382e-3, "gds_pass": 8.2e-6}
 
 
 def test_operating_point_figures():
@@ -292,33 +294,267 @@ def test_loop_with_reference_off_fails():
         blocks.loop_figures("sleep_low", loop_waves(1000.0, 20.0, 60e3), OPERATING_POINT | {"rsrc": 0.0})
 
 
-def test_load_step_droop_and_rise(tmp_path):
-    time, vout = [], []
-    for index in range(3501):
-        t = index * 0.1e-6
-        level = 1.2
-        if 50e-6 <= t < 200e-6:
-            level -= 0.025 * math.sin(math.pi * (t - 50e-6) / 150e-6)
-        elif t >= 200e-6:
-            level += 0.03 * math.sin(math.pi * (t - 200e-6) / 150e-6)
-        time.append(t)
-        vout.append(level)
-    write_waves(tmp_path / "step.dat", {"time": time, "vout": vout, "rsrc": [0.047] * len(time)})
-    droop, rise = blocks.step_figures(tmp_path)
-    assert droop == pytest.approx(0.025, rel=1e-3)
-    assert rise == pytest.approx(0.03, rel=1e-3)
+def bump(t, start, height, width):
+    """A half sine of height over width from start, zero elsewhere."""
+    return height * math.sin(math.pi * (t - start) / width) if start <= t < start + width else 0.0
+
+
+def step_waves(range_down=-0.006, range_up=0.022):
+    """step.sp's run: droop, rise, both range changes and a full release, each a known bump on 1.2 V."""
+    time = [index * 0.1e-6 for index in range(7001)]
+    vout = [1.2 + bump(t, 50e-6, -0.025, 150e-6) + bump(t, 200e-6, 0.03, 100e-6) + bump(t, 350e-6, range_down, 4e-6)
+            + bump(t, 450e-6, range_up, 4e-6) + bump(t, 650e-6, 0.275, 100e-6) for t in time]
+    return {"time": time, "vout": vout, "rsrc": [0.047] * len(time)}
+
+
+def test_step_figures_known_answers(tmp_path):
+    write_waves(tmp_path / "step.dat", step_waves())
+    figures = blocks.step_figures(tmp_path)
+    assert figures["droop_active"] == pytest.approx(0.025, rel=1e-3)
+    assert figures["rise_active"] == pytest.approx(0.03, rel=1e-3)
+    assert figures["range_down"] == pytest.approx(-0.006, rel=1e-3)
+    assert figures["range_up"] == pytest.approx(0.022, rel=1e-3)
+    # the half sine leaves the 12 mV band for good at 4 us less its entry time
+    assert figures["range_up_settle"] == pytest.approx(4e-6 - 4e-6 / math.pi * math.asin(0.012 / 0.022), abs=0.2e-6)
+    assert figures["range_down_settle"] == 0.0
+    assert figures["release_active"] == pytest.approx(0.275, rel=1e-3)
+
+
+def test_step_figures_keep_the_sign_of_each_range_change(tmp_path):
+    write_waves(tmp_path / "step.dat", step_waves(range_down=0.006, range_up=-0.022))
+    figures = blocks.step_figures(tmp_path)
+    assert figures["range_down"] == pytest.approx(0.006, rel=1e-3)
+    assert figures["range_up"] == pytest.approx(-0.022, rel=1e-3)
+
+
+def test_step_figures_with_reference_off_fail(tmp_path):
+    waves = step_waves()
+    waves["rsrc"] = [0.047 if t < 400e-6 else 0.0 for t in waves["time"]]
+    write_waves(tmp_path / "step.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.step_figures(tmp_path)
+
+
+def test_short_step_run_fails(tmp_path):
+    waves = step_waves()
+    write_waves(tmp_path / "step.dat", {name: values[:5000] for name, values in waves.items()})
+    with pytest.raises(MeasureError):
+        blocks.step_figures(tmp_path)
+
+
+# RANGE KICK
+
+def kick_waves(first, second, tau=0.5e-6):
+    """FB less VREF, 1 mV at rest, with an exponential kick of each height after each range edge."""
+    time = [index * 5e-9 for index in range(2201)]
+    kick = []
+    for t in time:
+        value = 1e-3
+        for edge, height in ((1e-6, first), (6e-6, second)):
+            if t > edge:
+                value += height * math.exp(-(t - edge) / tau)
+        kick.append(value)
+    return {"time": time, "kick": kick, "held_rsrc": [0.047] * len(time)}
+
+
+def test_kick_known_answers(tmp_path):
+    write_waves(tmp_path / "kick.dat", kick_waves(-0.038, 0.020))
+    figures = blocks.kick_figures(tmp_path)
+    assert figures["kick_up"] == pytest.approx(-0.038, rel=0.02)
+    assert figures["kick_down"] == pytest.approx(0.020, rel=0.02)
+    assert figures["kick_tau_up"] == pytest.approx(0.5e-6, abs=0.01e-6)
+    assert figures["kick_tau_down"] == pytest.approx(0.5e-6, abs=0.01e-6)
+
+
+def test_kick_takes_the_larger_swing_either_way():
+    time = [index * 10e-9 for index in range(1001)]
+    for small, large in ((-0.004, 0.010), (0.004, -0.010)):
+        for order in (0, 1):
+            starts = (110, 300) if order == 0 else (300, 110)
+            kick = [0.0] * len(time)
+            for index in range(len(time)):
+                if starts[0] <= index < starts[0] + 40:
+                    kick[index] += small
+                if index >= starts[1]:
+                    kick[index] += large * math.exp(-(index - starts[1]) / 30)
+            peak, tau = blocks.kick({"time": time, "kick": kick, "held_rsrc": [0.047] * len(time)}, 1e-6, 1e-5)
+            assert peak == pytest.approx(large, rel=1e-6)
+            # the area of both swings over the larger one's height
+            assert tau == pytest.approx((large * 0.3e-6 + small * 0.4e-6) / large, rel=0.05)
+
+
+def test_kick_whose_area_lies_against_its_peak_fails():
+    time = [index * 10e-9 for index in range(1001)]
+    kick = [0.0] * len(time)
+    for index in range(len(time)):
+        if 110 <= index < 115:
+            kick[index] = 0.010
+        elif 115 <= index < 400:
+            kick[index] = -0.005
+    with pytest.raises(MeasureError):
+        blocks.kick({"time": time, "kick": kick, "held_rsrc": [0.047] * len(time)}, 1e-6, 1e-5)
+
+
+def test_kick_that_never_decays_fails(tmp_path):
+    waves = kick_waves(-0.038, 0.020, tau=1.0)
+    write_waves(tmp_path / "kick.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.kick_figures(tmp_path)
+
+
+def test_kick_with_reference_off_fails(tmp_path):
+    waves = kick_waves(-0.038, 0.020)
+    waves["held_rsrc"] = [0.0] * len(waves["time"])
+    write_waves(tmp_path / "kick.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.kick_figures(tmp_path)
+
+
+# TAPS AND ROUTING
+
+def tap_point(ratios, sense=1.2):
+    point = {"vsense": sense}
+    point.update({f"tap_{code}": ratio * sense for code, ratio in enumerate(ratios)})
+    return point
+
+
+def test_tap_ratios_known_answer():
+    ratios = [0.5 + 0.004 * (8 - code) for code in range(16)]
+    assert blocks.tap_ratios(tap_point(ratios)) == pytest.approx(ratios)
+
+
+@pytest.mark.parametrize("change", [{3: 0.6}, {0: 1.2}, {15: -0.1}])
+def test_taps_out_of_order_or_range_fail(change):
+    ratios = [0.5 + 0.004 * (8 - code) for code in range(16)]
+    for code, ratio in change.items():
+        ratios[code] = ratio
+    with pytest.raises(MeasureError):
+        blocks.tap_ratios(tap_point(ratios))
+
+
+def test_missing_tap_fails():
+    point = tap_point([0.5 + 0.004 * (8 - code) for code in range(16)])
+    del point["tap_15"]
+    with pytest.raises(MeasureError):
+        blocks.tap_ratios(point)
+
+
+def test_route_resistance_known_answer():
+    assert blocks.route_resistance({"vout": 1.2, "vrail": 1.19, "load": 5e-3}) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        blocks.route_resistance({"vout": 1.19, "vrail": 1.2, "load": 5e-3})
+
+
+# CHECK POINTS AND BOOT
+
+def test_check_point_figures(tmp_path):
+    (tmp_path / "op_dropout_active.dat").write_text(
+        " vin_source vin_pin vout rsrc supply drawn\n 1.2 1.2 1.0675 0.0416 5.0146e-3 5.0e-3\n")
+    point = blocks.check_point("dropout_active", tmp_path)
+    assert point == pytest.approx({"vin": 1.2, "load": 5.0e-3, "vout": 1.0675, "iq": 14.6e-6})
+    (tmp_path / "op_dropout_sleep.dat").write_text(
+        " vin_source vin_pin vout rsrc supply drawn\n 1.0 1.0 0.0 0.0001 1e-9 0\n")
+    with pytest.raises(MeasureError):
+        blocks.check_point("dropout_sleep", tmp_path)
+
+
+def test_swing_known_answer_and_wrong_sign(tmp_path):
+    header = " vin_source vin_pin vout vgate vfb rsrc supply drawn\n"
+    (tmp_path / "op_swing_active.dat").write_text(header + " 1.1 1.1 1.06 0.13 0.53 0.04 1e-3 1e-3\n")
+    assert blocks.swing("swing_active", tmp_path) == pytest.approx(0.40)
+    (tmp_path / "op_swing_sleep.dat").write_text(header + " 1.0 1.0 0.99 0.53 0.13 0.04 2e-5 2e-5\n")
+    with pytest.raises(MeasureError):
+        blocks.swing("swing_sleep", tmp_path)
+
+
+def test_last_rise_skips_an_early_glitch():
+    time = [index * 1e-6 for index in range(21)]
+    vin = [min(t / 10e-6, 1.0) * 1.8 for t in time]
+    signal = [0.8 * v if 1e-6 <= t <= 2e-6 else (v if t >= 7.5e-6 else 0.0) for t, v in zip(time, vin)]
+    when, level = blocks.last_rise(time, signal, vin)
+    assert 7e-6 <= when <= 7.5e-6
+    assert level == pytest.approx(1.8 * when / 10e-6, rel=1e-6)
+
+
+def test_signal_that_never_rises_fails():
+    time = [index * 1e-6 for index in range(21)]
+    with pytest.raises(MeasureError):
+        blocks.last_rise(time, [0.0] * 21, [1.8] * 21)
+    with pytest.raises(MeasureError):
+        blocks.last_rise(time, [1.8 if t < 5e-6 else 0.0 for t in time], [1.8] * 21)
+
+
+def boot_waves(settle_at, ready_at, ref_ok_at):
+    """A ramp of VIN to 1.8 V in 10 us, READY and REF_OK, and VOUT rising linearly to 1.2 V by settle_at."""
+    time = [index * 0.5e-6 for index in range(601)]
+    vin = [1.8 * min(t / 10e-6, 1.0) for t in time]
+    return {"time": time, "vout": [1.2 * min(t / settle_at, 1.0) for t in time], "vin_pin": vin,
+            "gate": [v - 0.45 if t < ref_ok_at else 1.1 for t, v in zip(time, vin)],
+            "rsrc": [0.047] * len(time), "ready": [v if t >= ready_at else 0.0 for t, v in zip(time, vin)],
+            "ref_ok": [v if t >= ref_ok_at else 0.0 for t, v in zip(time, vin)], "vrefi": [0.6018] * len(time)}
+
+
+def test_boot_known_answers(tmp_path):
+    # READY is first high on the sample at 8 us and REF_OK on the one at 16.5 us
+    write_waves(tmp_path / "boot_refsel0.dat", boot_waves(100e-6, 7.6e-6, 7.6e-6))
+    write_waves(tmp_path / "boot_refsel1.dat", boot_waves(150e-6, 7.6e-6, 16.2e-6))
+    first, second = blocks.boot_figures(tmp_path, 0), blocks.boot_figures(tmp_path, 1)
+    assert first["settle"] == pytest.approx(97e-6, rel=1e-3)
+    assert second["settle"] == pytest.approx(145.5e-6, rel=1e-3)
+    assert first["ready"] == pytest.approx(7.5e-6 + 0.5e-6 * 0.675 / 1.395, rel=1e-3)
+    assert first["ready_vin"] == pytest.approx(1.8 * first["ready"] / 10e-6, rel=1e-3)
+    assert second["ref_ok"] == pytest.approx(16.25e-6, rel=1e-3)
+    assert second["hold_drop"] == pytest.approx(0.45, rel=1e-6)
+    assert second["vrefi"] == pytest.approx(0.6018)
+    assert first["final"] == pytest.approx(1.2)
+
+
+def test_boot_with_reference_off_fails(tmp_path):
+    waves = boot_waves(100e-6, 7.5e-6, 7.5e-6)
+    waves["rsrc"] = [0.0] * len(waves["time"])
+    write_waves(tmp_path / "boot_refsel0.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.boot_figures(tmp_path, 0)
+
+
+def test_boot_without_the_second_mode_hold_fails(tmp_path):
+    waves = boot_waves(150e-6, 7.6e-6, 16.2e-6)
+    waves["gate"] = [v + 0.01 for v in waves["vin_pin"]]
+    write_waves(tmp_path / "boot_refsel1.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.boot_figures(tmp_path, 1)
+
+
+def test_boot_without_ready_fails(tmp_path):
+    waves = boot_waves(100e-6, 7.6e-6, 7.6e-6)
+    waves["ready"] = [0.0] * len(waves["time"])
+    write_waves(tmp_path / "boot_refsel0.dat", waves)
+    with pytest.raises(MeasureError):
+        blocks.boot_figures(tmp_path, 0)
 
 
 def test_parameter_keys_and_beta_average():
     points = {}
     for number, name in enumerate(blocks.POINTS):
-        points[name] = dict.fromkeys(blocks.PER_POINT, 1.0) | {"beta": 0.49 + 0.01 * number, "rdiv": 2.4e6 + 1e4 * number, "vin": 1.8}
-    entries = dict(blocks.parameters(points, 21.8 * PICO, 1e-9))
+        points[name] = dict.fromkeys(blocks.PER_POINT, 1.0) | {"beta": 0.49 + 0.01 * number, "rdiv": 2.4e6 + 1e4 * number,
+                                                              "vin": 1.8, "vout": 1.2, "vrail": 1.19, "load": 5e-3}
+    taps = [0.5 + 0.004 * (8 - code) for code in range(16)]
+    kicks = {"kick_up": -0.038, "kick_down": 0.02, "kick_tau_up": 0.5e-6, "kick_tau_down": 0.8e-6}
+    boots = ({"ready_vin": 1.36, "ready": 7.5e-6}, {"ready": 7.6e-6, "ref_ok": 16e-6, "vrefi": 0.6018, "hold_drop": 0.45})
+    swings = {"swing_active": 0.40, "swing_sleep": 0.42}
+    entries = dict(blocks.parameters(points, 21.8 * PICO, 1e-9, taps, kicks, boots, swings))
     assert entries["beta"] == pytest.approx(0.505)
     assert entries["rdiv"] == pytest.approx(2.415e6)
     assert entries["vin"] == pytest.approx(1.8)
+    assert entries["rroute"] == pytest.approx(2.0)
+    assert entries["refok_delay"] == pytest.approx(8.4e-6)
+    assert entries["tap_15"] == pytest.approx(0.472)
     assert entries["cc"] == 21.8 * PICO and entries["cload"] == 1e-9
-    expected = {"cc", "cload", "beta", "rdiv", "vin"} | {f"{key}_{name}" for key in blocks.PER_POINT for name in blocks.POINTS}
+    assert entries["swing_vgs_active"] == 0.40 and entries["swing_vgs_sleep"] == 0.42
+    expected = ({"cc", "cload", "beta", "rdiv", "vin", "rroute", "ready_vin", "refok_delay", "vrefi", "hold_drop",
+                 "swing_vgs_active", "swing_vgs_sleep"} | set(kicks)
+                | {f"tap_{code}" for code in range(16)}
+                | {f"{key}_{name}" for key in blocks.PER_POINT for name in blocks.POINTS})
     assert set(entries) == expected
 
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Block runs of the rufous-rail transistors that give the real-number model its parameters."""
-
 import argparse
 import math
 import os
@@ -14,18 +12,29 @@ from types import SimpleNamespace
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from measure import (REFERENCE_ON_V, MeasureError, _log_interpolate, column, load_step, loop_gain,  # noqa: E402
-                     nulling_resistance, read_waves)
+from measure import (REFERENCE_ON_V, MeasureError, _log_interpolate, column, extreme, load_step,  # noqa: E402
+                     loop_gain, mean, nulling_resistance, read_waves, settle_time, value_at)
 
 HERE = Path(__file__).resolve().parent
 POINTS = ("sleep_low", "sleep_high", "active_low", "active_high")
+CHECK_POINTS = ("sleep_mid", "active_mid", "dropout_active", "dropout_sleep")  # checks.sp, not fitted
+SWING_POINTS = ("swing_active", "swing_sleep")  # checks.sp, the gate's reach in dropout
+DECKS = ("blocks.sp", "step.sp", "checks.sp")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GM1_HZ = 10
 GATE_HZ = 10e3  # gate-node capacitance, well above the amplifier's output pole
 CAPACITOR_HZ = 1e3
 FB_STEP = 0.1
+CODES = 16
+SETTLED_WINDOW = 5e-6
+HOLD_LEAD = 0.5e-6  # GATE is read this long before REF_OK rises
+
+# EVENTS IN THE DECKS
 STEP_EDGES = "50u,200u"  # load rise and fall starts in step.sp
-STEP_WINDOW = 5e-6
+STEP_RISE_END = 350e-6
+RANGE_EDGES = (("down", 350e-6, 450e-6), ("up", 450e-6, 550e-6))
+RELEASE_EDGE, RELEASE_END = 650e-6, 700e-6
+KICK_EDGES = (("up", 1e-6, 6e-6), ("down", 6e-6, 11e-6))
 
 
 # NETLIST TEXT
@@ -166,7 +175,7 @@ def fill(template, values):
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (vector|variable|command)|"
                      r"is not available|could not find a valid modelname|unable to open|is not a valid|undefined parameter|"
-                     r"singular matrix|too (few|many) parameters", re.I | re.M)
+                     r"singular matrix|too (few|many) parameters|transient op|source stepping failed", re.I | re.M)
 
 
 def check_log(text, deck):
@@ -269,29 +278,29 @@ def complex_at(waves, real, imaginary, at):
     return complex(_log_interpolate(frequency, column(waves, real), at), _log_interpolate(frequency, column(waves, imaginary), at))
 
 
-def gate_currents(held, fb):
-    """Gate current sourced with FB above its hold and sunk with FB below, both positive when right."""
+def gate_currents(held):
+    """Gate current sourced with FB FB_STEP above the tap and sunk with FB below, both positive when right."""
     sweep, current = column(held, "v-sweep"), column(held, "held_gate")
     for rsrc in column(held, "held_rsrc"):
         if rsrc < REFERENCE_ON_V:
             raise MeasureError(f"held amplifier's reference is off (rsrc {rsrc * 1e3:.1f} mV)")
 
-    def at(level):
+    def at(offset):
         for step, amps in zip(sweep, current):
-            if abs(step - level) < 1e-4:
+            if abs(step - offset) < 1e-6:
                 return amps
-        raise MeasureError(f"no FB sweep point at {level:.4f} V")
+        raise MeasureError(f"no FB sweep point at {offset:+.3f} V")
 
-    return at(fb + FB_STEP), -at(fb - FB_STEP)
+    return at(FB_STEP), -at(-FB_STEP)
 
 
-def amplifier(loop, gate, held, fb, cc):
-    """gm1, ro1, cgate, iup and idown of the error amplifier with GATE, FB and VOUT held."""
+def amplifier(loop, gate, held, cc):
+    """gm1, ro1, cgate, iup and idown of the error amplifier with GATE and VOUT held."""
     gm1 = complex_at(loop, "gm1_re", "gm1_im", GM1_HZ).real
     admittance = complex_at(gate, "y_re", "y_im", GM1_HZ)
     ro1 = 1 / admittance.real if admittance.real != 0 else math.inf
     cgate = complex_at(gate, "y_re", "y_im", GATE_HZ).imag / (2 * math.pi * GATE_HZ) - cc
-    iup, idown = gate_currents(held, fb)
+    iup, idown = gate_currents(held)
     figures = {"gm1": gm1, "ro1": ro1, "cgate": cgate, "iup": iup, "idown": idown}
     for name, number in figures.items():
         if not (math.isfinite(number) and number > 0):
@@ -299,11 +308,15 @@ def amplifier(loop, gate, held, fb, cc):
     return figures
 
 
-def operating_point(op):
-    """Node voltages, divider, pass device and ground current of the closed loop."""
-    rsrc = value(op, "rsrc")
+def running(point):
+    rsrc = value(point, "rsrc")
     if rsrc < REFERENCE_ON_V:
         raise MeasureError(f"reference is off (rsrc {rsrc * 1e3:.1f} mV)")
+
+
+def operating_point(op):
+    """Node voltages, divider, pass device and ground current of the closed loop."""
+    running(op)
     divider = value(op, "divider")
     if not divider > 0:
         raise MeasureError(f"divider current {divider:g} A is not positive")
@@ -311,6 +324,7 @@ def operating_point(op):
         "vin": value(op, "vin_pin"),
         "load": value(op, "drawn"),
         "vout": value(op, "vout"),
+        "vrail": value(op, "vrail"),
         "vgate": value(op, "vgate"),
         "vfb": value(op, "vfb"),
         "vref": value(op, "vref"),
@@ -320,6 +334,25 @@ def operating_point(op):
         "rdiv": value(op, "vsense") / divider,
         "beta": value(op, "vfb") / value(op, "vout"),
     }
+
+
+def tap_ratios(op):
+    """Each trim tap over SENSE, falling with the code, since a higher code taps lower on the string."""
+    sense = value(op, "vsense")
+    ratios = [value(op, f"tap_{code}") / sense for code in range(CODES)]
+    if not all(0 < ratio < 1 for ratio in ratios):
+        raise MeasureError("a trim tap lies outside 0 to SENSE")
+    if any(lower >= upper for upper, lower in zip(ratios, ratios[1:])):
+        raise MeasureError("trim taps do not fall with the code")
+    return ratios
+
+
+def route_resistance(point):
+    """The routing resistance to the domain's capacitor, from its drop at the point's load."""
+    ohms = (point["vout"] - point["vrail"]) / point["load"]
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise MeasureError(f"routing resistance {ohms:g} Ohm is not positive")
+    return ohms
 
 
 def loop_figures(name, loop, op):
@@ -340,43 +373,170 @@ def point_figures(name, folder, cc):
     figures = operating_point(op)
     # the Miller plates' copies carry cref_im, as the loop bench's reference Cc does
     figures["rz"] = nulling_resistance(loop)
-    figures.update(amplifier(loop, gate, held, figures["vfb"], cc))
+    figures.update(amplifier(loop, gate, held, cc))
     figures["amp_gain_db"] = 20 * math.log10(figures["gm1"] * figures["ro1"])
     figures["amp_pole_hz"] = 1 / (2 * math.pi * figures["ro1"] * (figures["cgate"] + cc))
     figures["ugf"], figures["pm"] = loop_figures(name, loop, op)
     return figures
 
 
+def until(waves, stop):
+    """The samples of a run up to stop."""
+    count = sum(1 for t in waves["time"] if t <= stop)
+    return {name: values[:count] for name, values in waves.items()}
+
+
+def kick(waves, edge, stop):
+    """Largest FB excursion after a range edge, signed, and the time constant of an exponential of that
+    height with the same area. The loop crosses over far below 1 / tau, so it answers to the area."""
+    time, fb = waves["time"], column(waves, "kick")
+    if value_at(time, column(waves, "held_rsrc"), edge) < REFERENCE_ON_V:
+        raise MeasureError(f"held amplifier's reference is off at {edge:g} s")
+    before = mean(time, fb, edge - SETTLED_WINDOW / 10, edge)
+    after = [(t, v - before) for t, v in zip(time, fb) if edge < t <= stop]
+    if not after:
+        raise MeasureError(f"no samples after the range edge at {edge:g} s")
+    peak_time, peak = max(after, key=lambda sample: abs(sample[1]))
+    if peak == 0:
+        raise MeasureError(f"no FB kick after the range edge at {edge:g} s")
+    if all(t <= peak_time or abs(v) > abs(peak) / math.e for t, v in after):
+        raise MeasureError(f"FB kick after {edge:g} s does not decay to 1/e by {stop:g} s")
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(after, after[1:]))
+    if not area / peak > 0:
+        raise MeasureError(f"FB kick after {edge:g} s has its area on the other side of its peak")
+    return peak, area / peak
+
+
+def kick_figures(folder):
+    waves = read_waves(folder / "kick.dat", "time")
+    figures = {}
+    for direction, edge, stop in KICK_EDGES:
+        figures[f"kick_{direction}"], figures[f"kick_tau_{direction}"] = kick(waves, edge, stop)
+    return figures
+
+
+def range_change(waves, edge, stop):
+    """VOUT excursion from its level before the edge, signed, and the time to stay within 1% of where it ends."""
+    time, vout = waves["time"], column(waves, "vout")
+    if value_at(time, column(waves, "rsrc"), edge) < REFERENCE_ON_V:
+        raise MeasureError(f"reference is off at {edge:g} s")
+    before = mean(time, vout, edge - SETTLED_WINDOW, edge)
+    final = mean(time, vout, stop - SETTLED_WINDOW, stop)
+    return extreme(time, vout, edge, stop, before), settle_time(time, vout, edge, stop, final, 0.01 * final)
+
+
 def step_figures(folder):
+    """Droop and rise of the active load step, each range change at 200 uA, and the rise on a full release."""
     waves = read_waves(folder / "step.dat", "time")
-    figures = dict(load_step("step_active", waves, SimpleNamespace(edges=STEP_EDGES, final_window=STEP_WINDOW)))
-    return figures["droop_mv"] * 1e-3, figures["overshoot_mv"] * 1e-3
+    step = dict(load_step("step_active", until(waves, STEP_RISE_END),
+                          SimpleNamespace(edges=STEP_EDGES, final_window=SETTLED_WINDOW)))
+    figures = {"droop_active": step["droop_mv"] * 1e-3, "rise_active": step["overshoot_mv"] * 1e-3}
+    for direction, edge, stop in RANGE_EDGES:
+        figures[f"range_{direction}"], figures[f"range_{direction}_settle"] = range_change(waves, edge, stop)
+    time, vout = waves["time"], waves["vout"]
+    if value_at(time, column(waves, "rsrc"), RELEASE_EDGE) < REFERENCE_ON_V:
+        raise MeasureError(f"reference is off at {RELEASE_EDGE:g} s")
+    figures["release_active"] = extreme(time, vout, RELEASE_EDGE, RELEASE_END,
+                                        mean(time, vout, RELEASE_EDGE - SETTLED_WINDOW, RELEASE_EDGE))
+    return figures
+
+
+def check_point(name, folder):
+    """Load, VIN, VOUT and ground current of an operating point that the model was not fitted to."""
+    op = read_point(folder / f"op_{name}.dat")
+    running(op)
+    return {"vin": value(op, "vin_pin"), "load": value(op, "drawn"), "vout": value(op, "vout"),
+            "iq": value(op, "supply") - value(op, "drawn")}
+
+
+def swing(name, folder):
+    """FB less GATE with the amplifier pulling the gate as far as it goes, in dropout."""
+    op = read_point(folder / f"op_{name}.dat")
+    running(op)
+    volts = value(op, "vfb") - value(op, "vgate")
+    if not 0 < volts < value(op, "vfb"):
+        raise MeasureError(f"{name}: FB less GATE is {volts:.3f} V, not a pair's Vgs")
+    return volts
+
+
+def last_rise(time, signal, vin):
+    """Last time a logic signal rises through half of VIN, and VIN then."""
+    found = None
+    for index in range(1, len(time)):
+        before = signal[index - 1] - vin[index - 1] / 2
+        after = signal[index] - vin[index] / 2
+        if before < 0 <= after:
+            share = -before / (after - before)
+            found = (time[index - 1] + share * (time[index] - time[index - 1]),
+                     vin[index - 1] + share * (vin[index] - vin[index - 1]))
+    if found is None or signal[-1] < vin[-1] / 2:
+        raise MeasureError("the signal never stays above half of VIN")
+    return found
+
+
+def boot_figures(folder, mode):
+    """Cold boot from VIN at 0: READY, REF_OK, VREFI and VOUT within 3% of its final value."""
+    waves = read_waves(folder / f"boot_refsel{mode}.dat", "time")
+    time, vout, vin = waves["time"], column(waves, "vout"), column(waves, "vin_pin")
+    end = time[-1]
+    if value_at(time, column(waves, "rsrc"), end) < REFERENCE_ON_V:
+        raise MeasureError(f"boot with REFSEL = {mode}: reference still off at {end:g} s")
+    final = mean(time, vout, end - SETTLED_WINDOW, end)
+    ready, ready_vin = last_rise(time, column(waves, "ready"), vin)
+    figures = {"settle": settle_time(time, vout, time[0], end, final, 0.03 * final), "final": final,
+               "ready": ready, "ready_vin": ready_vin, "peak": max(vout)}
+    if mode == 1:
+        figures["ref_ok"] = last_rise(time, column(waves, "ref_ok"), vin)[0]
+        figures["vrefi"] = mean(time, column(waves, "vrefi"), end - SETTLED_WINDOW, end)
+        # the select block's clamp holds GATE under VIN until REF_OK
+        held = figures["ref_ok"] - HOLD_LEAD
+        figures["hold_drop"] = value_at(time, vin, held) - value_at(time, column(waves, "gate"), held)
+        if not 0 < figures["hold_drop"] < value_at(time, vin, held):
+            raise MeasureError(f"GATE is not held under VIN before REF_OK ({figures['hold_drop']:.3f} V)")
+    return figures
 
 
 PER_POINT = ("load", "vout", "vgate", "vfb", "vref", "gm_pass", "gds_pass", "rz",
              "gm1", "ro1", "cgate", "iup", "idown", "iq", "amp_gain_db", "amp_pole_hz")
 
 
-def parameters(points, cc, cload):
+def parameters(points, cc, cload, taps, kicks, boots, swings):
+    """The model's parameter file. Every value comes from a block run at this corner."""
     def average(key):
         return sum(points[name][key] for name in POINTS) / len(POINTS)
 
-    entries = [("cc", cc), ("cload", cload), ("beta", average("beta")), ("rdiv", average("rdiv")), ("vin", average("vin"))]
+    first, second = boots
+    entries = [("cc", cc), ("cload", cload), ("beta", average("beta")), ("rdiv", average("rdiv")),
+               ("vin", average("vin")), ("rroute", route_resistance(points["active_high"]))]
     for name in POINTS:
         entries += [(f"{key}_{name}", points[name][key]) for key in PER_POINT]
+    entries += [(f"tap_{code}", ratio) for code, ratio in enumerate(taps)]
+    entries += sorted(kicks.items())
+    entries += [("ready_vin", first["ready_vin"]), ("refok_delay", second["ref_ok"] - second["ready"]),
+                ("vrefi", second["vrefi"]), ("hold_drop", second["hold_drop"])]
+    entries += [(f"swing_vgs_{name.split('_')[1]}", swings[name]) for name in SWING_POINTS]
     return entries
 
 
-def transistor_figures(points, droop, rise):
+def transistor_figures(points, checks, step, boots):
+    """What the model's testbench compares the model with; the model never reads it."""
+    first, second = boots
     entries = []
     for name in POINTS:
         entries += [(f"ugf_{name}", points[name]["ugf"]), (f"pm_{name}", points[name]["pm"])]
-    return entries + [("droop_active", droop), ("rise_active", rise)]
+    for name, point in list(points.items()) + list(checks.items()):
+        entries += [(f"{key}_{name}", point[key]) for key in ("vin", "load", "vout", "iq")]
+    entries += sorted(step.items())
+    entries += [("boot_settle", first["settle"]), ("boot_final", first["final"]), ("boot_peak", first["peak"]),
+                ("boot_ready", first["ready"]), ("boot_second_settle", second["settle"]),
+                ("boot_second_final", second["final"]), ("boot_second_ref_ok", second["ref_ok"])]
+    return entries
 
 
 # RUN
 
 STARTUP = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+PARALLEL = 2
 
 
 def environment(name):
@@ -387,17 +547,21 @@ def environment(name):
 
 def write_decks(folder):
     header, netlist = Path(environment("SIGNOFF_HEADER")).resolve(), Path(environment("SIGNOFF_NETLIST")).resolve()
+    vdd = spice_number(environment("SIGNOFF_VDD"))
     kind, miller = miller_capacitors(netlist.read_text())
     decap = load_capacitors((ROOT / "benches" / "fixture.spice").read_text())
     values = {
         "header": str(header),
         "netlist": str(netlist),
         "root": str(ROOT),
+        "vdd": f"{vdd:g}",
         "separator": "." if kind == "schematic" else "_",
         "miller_copies": copies(miller, "XCM", "miller_copy", "gate"),
         "decap_copies": copies(decap, "XCD", "decap_copy", "rail"),
+        "taps": "\n  ".join(f"let tap_{code} = v(xoutput.xdivider.t{code})" for code in range(CODES)),
+        "tap_columns": " ".join(f"tap_{code}" for code in range(CODES)),
     }
-    for deck in ("blocks.sp", "step.sp"):
+    for deck in DECKS:
         (folder / deck).write_text(fill((HERE / deck).read_text(), values))
     # Outside signoff no start-up file sets the kit's compatibility mode, so one is
     # written beside the decks. signoff's own, named by SPICE_USERINIT_DIR, is kept.
@@ -406,8 +570,23 @@ def write_decks(folder):
     return kind, len(miller)
 
 
+def simulate(folder, runs):
+    """The decks, at most PARALLEL at a time, in the order of DECKS."""
+    waiting = list(DECKS)
+    while waiting or runs:
+        while waiting and len(runs) < PARALLEL:
+            deck = waiting.pop(0)
+            runs.append((deck, *start(folder, deck)))
+        done = next((run for run in runs if run[1].poll() is not None), None)
+        if done is None:
+            time.sleep(0.2)
+            continue
+        runs.remove(done)
+        finish(folder, *done)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Block runs of the transistors for the real-number model")
     parser.add_argument("outdir", type=Path)
     args = parser.parse_args(argv)
     folder = args.outdir.resolve()
@@ -418,18 +597,19 @@ def main(argv=None):
     try:
         kind, plates = write_decks(folder)
         print(f"blocks: {corner}, {kind} ldo_core, {plates} Cc plates")
-        for deck in ("blocks.sp", "step.sp"):
-            runs.append((deck, *start(folder, deck)))
-        while runs:
-            deck, process, log = runs.pop(0)
-            finish(folder, deck, process, log)
+        simulate(folder, runs)
         loop = read_waves(folder / f"loop_{POINTS[0]}.dat", "frequency")
         cc, cload = capacitance(loop, "cref_im"), capacitance(loop, "cload_im")
         points = {name: point_figures(name, folder, cc) for name in POINTS}
-        droop, rise = step_figures(folder)
-        write_parameters(folder / "model_params.txt", parameters(points, cc, cload),
+        taps = tap_ratios(read_point(folder / f"op_{POINTS[0]}.dat"))
+        kicks = kick_figures(folder)
+        step = step_figures(folder)
+        checks = {name: check_point(name, folder) for name in CHECK_POINTS}
+        boots = (boot_figures(folder, 0), boot_figures(folder, 1))
+        swings = {name: swing(name, folder) for name in SWING_POINTS}
+        write_parameters(folder / "model_params.txt", parameters(points, cc, cload, taps, kicks, boots, swings),
                          [f"rufous-rail block runs, {corner}, {kind} ldo_core"])
-        write_parameters(folder / "transistor_figures.txt", transistor_figures(points, droop, rise),
+        write_parameters(folder / "transistor_figures.txt", transistor_figures(points, checks, step, boots),
                          [f"rufous-rail transistor figures, {corner}, {kind} ldo_core, not read by the model"])
     except (MeasureError, OSError) as error:
         for deck, process, log in runs:
@@ -439,13 +619,26 @@ def main(argv=None):
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 
-    print(f"blocks: cc {cc * 1e12:.2f} pF, cload {cload * 1e9:.3f} nF")
+    print(f"blocks: cc {cc * 1e12:.2f} pF, cload {cload * 1e9:.3f} nF, "
+          f"route {route_resistance(points['active_high']):.2f} Ohm")
     for name in POINTS:
         point = points[name]
         print(f"blocks: {name:<11} vout {point['vout']:.4f} V, gm_pass {point['gm_pass'] * 1e3:.3g} mS, "
               f"rz x gm_pass {point['rz'] * point['gm_pass']:.2f}, gain {point['amp_gain_db']:.1f} dB, "
               f"iq {point['iq'] * 1e6:.2f} uA, ugf {point['ugf'] / 1e3:.1f} kHz, pm {point['pm']:.1f} deg")
-    print(f"blocks: active droop {droop * 1e3:.1f} mV, rise {rise * 1e3:.1f} mV, {time.monotonic() - began:.0f} s")
+    for name in CHECK_POINTS:
+        point = checks[name]
+        print(f"blocks: {name:<14} vin {point['vin']:.2f} V, load {point['load'] * 1e6:.0f} uA, "
+              f"vout {point['vout']:.4f} V, iq {point['iq'] * 1e6:.2f} uA")
+    print(f"blocks: gate in dropout {swings['swing_active']:.3f} V under FB in active, "
+          f"{swings['swing_sleep']:.3f} V in sleep")
+    print(f"blocks: range kick on FB {kicks['kick_up'] * 1e3:+.1f} mV up, {kicks['kick_down'] * 1e3:+.1f} mV down")
+    print(f"blocks: active droop {step['droop_active'] * 1e3:.1f} mV, rise {step['rise_active'] * 1e3:.1f} mV, "
+          f"full release {step['release_active'] * 1e3:.1f} mV, range {step['range_up'] * 1e3:+.1f} mV up, "
+          f"{step['range_down'] * 1e3:+.1f} mV down")
+    print(f"blocks: boot {boots[0]['settle'] * 1e6:.1f} us, READY at {boots[0]['ready'] * 1e6:.2f} us; "
+          f"REFSEL = 1 boot {boots[1]['settle'] * 1e6:.1f} us, REF_OK at {boots[1]['ref_ok'] * 1e6:.2f} us, "
+          f"VREFI {boots[1]['vrefi']:.4f} V; {time.monotonic() - began:.0f} s")
     return 0
 
 

@@ -4,13 +4,16 @@ Rufous-rail block runs for the model, closed loop and held amplifier at each ope
 .include ${root}/benches/fixture.spice
 .include ${root}/circuits/rufous_rail.spice
 
-* KLU, because the sparse solver takes three times as long on two extracted cores
-.option klu
+* KLU, because the sparse solver takes three times as long on two extracted cores.
+* Plain Newton never converges on these loops, so every operating point goes
+* straight to gmin stepping.
+.option klu noopiter
 .param active=0 load=20u
 
 * CLOSED LOOP
 * Broken between VOUT and the divider top as in the loop bench. The DC loop is
-* closed through Vinject.
+* closed through Vinject. REFSEL is 0, so the reference and its mux stay out of
+* this deck, which holds two regulators.
 Vin vin_source 0 {vdd}
 Vrange range_source 0 {active*vdd}
 Xdrive vin_source range_source vin vref range bench_drive
@@ -23,16 +26,18 @@ Vinject sense vout dc 0 ac 1
 
 * HELD AMPLIFIER
 * A second regulator with its own supply, so that I(Vin) stays the first one's.
-* GATE, FB and VOUT are held at the closed loop's operating point by alter. The
-* divider has its own tap, so FB sees the source alone.
+* GATE and VOUT are held at the closed loop's operating point by alter. FB is the
+* held divider's tap with Vfb_held in series, which is 0 V except in the FB sweep,
+* so FB keeps its own node for the range kick and sees the source alone in .ac.
+* The range toggles away and back only in the kick transient.
 Vin_held vin_held_source 0 {vdd}
-Vrange_held range_held_source 0 {active*vdd}
+Vrange_held range_held_source 0 PWL(0 {active*vdd} 1u {active*vdd} 1.02u {vdd-active*vdd} 6u {vdd-active*vdd} 6.02u {active*vdd})
 Xdrive_held vin_held_source range_held_source vin_held vref_held range_held bench_drive
 Xheld vin_held 0 vref_held fb_held gate_held vout_held isense_held range_held pbias_held ldo_core
 Xmode_held vin_held_source refsel_held trim3_held trim2_held trim1_held trim0_held bench_mode select=0 code=8
 Xoutput_held vin_held vout_held 0 gate_held isense_held tap_held vout_held trim3_held trim2_held trim1_held trim0_held ldo_output
 Vgate_held gate_held 0 dc 0.9 ac 0
-Vfb_held fb_held 0 dc 0.6 ac 1
+Vfb_held fb_held tap_held dc 0 ac 1
 Vout_held vout_held 0 dc 1.2
 
 * CAPACITOR COPIES
@@ -63,6 +68,7 @@ foreach point 1 2 3 4
   let vfb = v(fb)
   let vref = v(vref)
   let vsense = v(sense)
+  let vrail = v(xload.rail)
   let rsrc = v(xcore.xbias${separator}rsrc)
   let x_v = v(xcore.xmiller${separator}x)
   let supply = -i(vin)
@@ -70,14 +76,12 @@ foreach point 1 2 3 4
   let divider = -i(vinject)
   let gm_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]
   let gds_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gds] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gds]
-  wrdata op_$names[$point].dat vin_pin vout vgate vfb vref vsense rsrc x_v supply drawn divider gm_pass gds_pass
+  ${taps}
+  wrdata op_$names[$point].dat vin_pin vout vgate vfb vref vsense vrail rsrc x_v supply drawn divider gm_pass gds_pass ${tap_columns}
 
   * held amplifier at the same point
   set op_plot = $curplot
-  let fb_low = vfb - 0.1
-  let fb_high = vfb + 0.1
   alter vgate_held dc = vgate
-  alter vfb_held dc = vfb
   alter vout_held dc = vout
 
   * loop, Miller branch, capacitor copies and FB to GATE transconductance
@@ -105,13 +109,20 @@ foreach point 1 2 3 4
   let y_im = imag(-i(vgate_held))
   wrdata gate_$names[$point].dat y_re y_im
 
-  * gate current with FB 100 mV either side of its hold
-  * $& gives six digits, so the sweep points sit within a microvolt of the hold.
+  * gate current with FB 100 mV either side of the tap
   setplot $op_plot
-  dc vfb_held $&fb_low $&fb_high 0.1
+  dc vfb_held -0.1 0.1 0.2
   let held_rsrc = v(xheld.xbias${separator}rsrc)
   let held_gate = i(vgate_held)
   wrdata held_$names[$point].dat held_rsrc held_gate
+
+  * range kick on FB at 200 uA, sleep to active at 1 us and back at 6 us
+  if $point eq 2
+    tran 10n 11u 0 100n
+    let kick = v(fb_held) - v(vref_held)
+    let held_rsrc = v(xheld.xbias${separator}rsrc)
+    wrdata kick.dat kick held_rsrc
+  end
 end
 .endc
 .end

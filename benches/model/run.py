@@ -1,17 +1,28 @@
 #!/usr/bin/env python3
-"""Model bench: block runs of the transistors, the model's parameters, and its Icarus benches."""
-
 import math
 import os
 import subprocess
 import sys
 
-from blocks import POINTS, read_parameters
+from blocks import CHECK_POINTS, POINTS, read_parameters
 from measure import MeasureError
 
 MODEL = "model/rufous_rail.sv"
 LOOP_BENCH = "tests/model/loop_tb.sv"
 CHECK_BENCH = "tests/model/check_tb.sv"
+
+# Transient figures of check_tb, the transistor figure each is held to, and its scale
+TRANSIENTS = (
+    ("droop_mv", "droop_active", 1e3),
+    ("rise_mv", "rise_active", 1e3),
+    ("release_mv", "release_active", 1e3),
+    ("range_up_mv", "range_up", 1e3),
+    ("range_down_mv", "range_down", 1e3),
+    ("range_up_settle_us", "range_up_settle", 1e6),
+    ("range_down_settle_us", "range_down_settle", 1e6),
+    ("boot_us", "boot_settle", 1e6),
+    ("boot_second_us", "boot_second_settle", 1e6),
+)
 
 
 class BenchError(Exception):
@@ -79,8 +90,8 @@ def main():
     # block runs of the transistors
     run([python, "benches/model/blocks.py", folder], os.path.join(folder, "blocks.log"))
     parameters = os.path.join(folder, "model_params.txt")
-    transistors = read_parameters(os.path.join(folder, "transistor_figures.txt"))
-    droop_mv = 1e3 * figure(transistors, "droop_active", "transistor_figures.txt")
+    transistor_file = os.path.join(folder, "transistor_figures.txt")
+    transistors = read_parameters(transistor_file)
 
     # the model in Icarus
     for top, source in (("loop_tb", LOOP_BENCH), ("check_tb", CHECK_BENCH)):
@@ -89,9 +100,12 @@ def main():
     loop = bench_lines(
         run(["vvp", "-n", os.path.join(folder, "loop_tb.vvp"), f"+rufous_rail_params={parameters}", f"+vin={vin}"],
             os.path.join(folder, "loop_tb.log")), "loop_tb")
-    checks = bench_lines(
-        run(["vvp", "-n", os.path.join(folder, "check_tb.vvp"), f"+rufous_rail_params={parameters}", f"+vin={vin}",
-             f"+droop_mv={droop_mv:.4f}"], os.path.join(folder, "check_tb.log")), "check_tb")
+    text = run(["vvp", "-n", os.path.join(folder, "check_tb.vvp"), f"+rufous_rail_params={parameters}", f"+vin={vin}",
+                f"+transistors={transistor_file}"], os.path.join(folder, "check_tb.log"))
+    checks = bench_lines(text, "check_tb")
+    for line in text.splitlines():
+        if line.startswith("FAIL"):
+            sys.stderr.write(f"check_tb: {line}\n")
 
     # FIGURES
     for point in POINTS:
@@ -103,13 +117,15 @@ def main():
         print(f"ugf_error_pct = {error_pct(model_hz, transistor_hz):.3f}")
     for point in ("sleep_low", "sleep_high"):
         print(f"pm_model_sleep_deg = {figure(loop, f'pm_deg_{point}', 'loop_tb'):.3f}")
-    for point in POINTS:
+    for point in POINTS + CHECK_POINTS:
         print(f"vout_model_{point} = {figure(checks, f'vout_{point}', 'check_tb'):.5f}")
+        print(f"vout_transistors_{point} = {figure(transistors, f'vout_{point}', 'transistor_figures.txt'):.5f}")
         print(f"iq_model_ua_{point} = {figure(checks, f'iq_ua_{point}', 'check_tb'):.4f}")
-    print(f"droop_model_mv = {figure(checks, 'droop_mv', 'check_tb'):.3f}")
-    print(f"droop_transistors_mv = {droop_mv:.3f}")
-    for name in ("range_up_mv", "range_down_mv", "range_up_settle_us", "range_down_settle_us"):
-        print(f"{name}_model = {figure(checks, name, 'check_tb'):.3f}")
+        print(f"iq_transistors_ua_{point} = {1e6 * figure(transistors, f'iq_{point}', 'transistor_figures.txt'):.4f}")
+    for model, transistor, scale in TRANSIENTS:
+        print(f"{model}_model = {figure(checks, model, 'check_tb'):.3f}")
+        print(f"{model}_transistors = {scale * figure(transistors, transistor, 'transistor_figures.txt'):.3f}")
+    print(f"vout_model_unpowered = {figure(checks, 'vout_unpowered', 'check_tb'):.5f}")
     passed = figure(checks, "checks_passed", "check_tb")
     failed = figure(checks, "checks_failed", "check_tb")
     if passed + failed < 1:

@@ -5,13 +5,15 @@
 // p = w / tan(30 deg), the gain crosses one at w = 2 pi 100 kHz with 60 degrees
 // of phase margin.
 module known_loop (
-  input  real  VIN,
-  output real  VOUT,
-  input  real  VSS,
-  input  real  VREF,
-  input  logic RANGE,
-  input  real  SENSE,
-  input  real  LOAD
+  input  real        VIN,
+  output real        VOUT,
+  input  real        VSS,
+  input  real        VREF,
+  input  logic       RANGE,
+  input  real        SENSE,
+  input  logic       REFSEL,
+  input  logic [3:0] TRIM,
+  input  real        LOAD
 );
 
   localparam real PI = 3.14159265358979;

@@ -14,7 +14,8 @@ module loop_tb;
 
   real vin = 1.8, vss = 0.0, vref = 0.6, load = 20e-6, injection = 0.0;
   real vout, sense;
-  logic range = 1'b0;
+  logic range = 1'b0, refsel = 1'b0;
+  logic [3:0] trim = 4'b1000;
 
   always @(vout or injection) sense = vout + injection;
 
@@ -23,7 +24,8 @@ module loop_tb;
 `else
   rufous_rail_loop dut (
 `endif
-    .VIN(vin), .VOUT(vout), .VSS(vss), .VREF(vref), .RANGE(range), .SENSE(sense), .LOAD(load)
+    .VIN(vin), .VOUT(vout), .VSS(vss), .VREF(vref), .RANGE(range), .SENSE(sense), .REFSEL(refsel),
+    .TRIM(trim), .LOAD(load)
   );
 
   // GAIN AT ONE FREQUENCY
