@@ -51,13 +51,10 @@ def write_run(folder, vout8=1.206, code=7, trimmed=None, offsets=None, choice=Tr
 
     # VOUT offsets from the trim point: 0 C a little low, 85 C higher, the heavy load lower
     offsets = offsets or {0: -0.002, 85: 0.003}
-    for temperature in trim.TEMPERATURES:
-        rows = []
-        for supply, load in trim.sweep_points():
-            vout = trimmed + offsets[temperature] + (0.0001 if supply == "1.98" else 0.0) - (0.0018 if load == "200u" else 0.0)
-            data = point(vout, code, float(supply), trim.amps(load))
-            rows.append([trim.amps(load), *data.values()])
-        write_rows(folder / trim.sweep_file(temperature), ["i-sweep", *point()], rows)
+    for temperature, supply, load in trim.judged_points():
+        vout = trimmed + offsets[temperature] + (0.0001 if supply == "1.98" else 0.0) - (0.0018 if load == "200u" else 0.0)
+        write_point(folder / trim.point_file(temperature, supply, load), "vin_source",
+                    point(vout, code, float(supply), trim.amps(load)))
     if choice:
         (folder / trim.CHOICE).write_text(f"*ng_script\n.control\nalter vcode dc = {code}\n.endc\n")
     return folder
@@ -208,8 +205,28 @@ def test_log_temperatures_and_failures():
         trim.check_log_text(text, "search.sp", [27, 27, 0, 85, 85])
     with pytest.raises(trim.BenchError):
         trim.check_log_text(text + "Note: Transient op started\n", "search.sp", [27, 27, 0, 85])
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.BenchError):
         trim.check_log_text(text + "Error: vcode: no such device\n", "search.sp", [27, 27, 0, 85])
+
+
+FALLBACK_LOG = ("Warning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n\nNo. of Data Rows : 1\n")
+
+
+def test_log_takes_a_finished_transient_fallback():
+    text = "".join(f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000\n" for t in (27, 27, 0, 85))
+    trim.check_log_text(text + FALLBACK_LOG, "search.sp", [27, 27, 0, 85])
+
+
+def test_log_refuses_a_failed_transient_fallback():
+    text = "".join(f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000\n" for t in (27, 27, 0, 85))
+    failed = "Warning: source stepping failed\nNote: Transient op started\nWarning: Transient op failed\n"
+    with pytest.raises(trim.BenchError):
+        trim.check_log_text(text + failed, "search.sp", [27, 27, 0, 85])
+    with pytest.raises(trim.BenchError):
+        trim.check_log_text(text + "Warning: source stepping failed\n", "search.sp", [27, 27, 0, 85])
+    with pytest.raises(trim.BenchError):
+        trim.check_log_text(text + failed + FALLBACK_LOG, "search.sp", [27, 27, 0, 85])
 
 
 def test_refsel_setting(monkeypatch):
@@ -298,7 +315,7 @@ def test_run_without_a_choice_or_a_sweep_fails(tmp_path):
     with pytest.raises(trim.BenchError):
         trim.judge(no_choice, 1)
     write_run(no_sweep)
-    (no_sweep / trim.sweep_file(85)).unlink()
+    (no_sweep / trim.point_file(85, "1.98", "200u")).unlink()
     with pytest.raises(trim.BenchError):
         trim.judge(no_sweep, 1)
 

@@ -33,6 +33,12 @@ SELECTED_V = 1e-4  # FB against the selected tap; neighbouring taps are 5 mV apa
 LOAD_TOLERANCE = 0.05  # the bench sink and its reference copy carry mismatch of their own, about 2%
 PIN_LOW, PIN_HIGH = 0.1, 0.9  # TRIM pin over VIN
 FAILURE = re.compile(r"source stepping failed|transient op|no convergence", re.I)
+# On the extracted core an operating point that follows another at a different
+# temperature or load can fail gmin and source stepping on some mismatch samples,
+# where the same point solved first converges. ngspice then finds it by its
+# transient fallback, which is taken when it finishes, since the checks of
+# check_point and the rows themselves see a reference left in its zero state.
+FALLBACK = re.compile(r"^Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", re.M)
 
 PROBES = (
     ("vout", "v(vout)"),
@@ -59,13 +65,13 @@ def amps(load):
     return float(match[1]) * SUFFIXES[match[2]]
 
 
-def sweep_file(temperature):
-    return f"sweep-{temperature}.dat"
+def point_file(temperature, supply, load):
+    return f"point-{temperature}-{supply}-{load}.dat"
 
 
-def sweep_points():
-    """(supply, load) of each row of a sweep file, the load running fastest."""
-    return [(supply, load) for supply in SUPPLIES for load in LOADS]
+def judged_points():
+    """(temperature, supply, load) of each judged point, in the order that the deck runs them."""
+    return [(temperature, supply, load) for temperature in TEMPERATURES for supply in SUPPLIES for load in LOADS]
 
 
 def tap(code):
@@ -152,7 +158,13 @@ def check_point(point, where, refsel, supply, load, code):
 
 def check_log_text(text, deck, temperatures):
     """ngspice's own complaints, and the temperature of each analysis in order."""
-    check_log(text, deck)
+    text, fallbacks = FALLBACK.subn("", text)
+    if fallbacks:
+        print(f"trim search: {deck}: {fallbacks} operating points found by the transient fallback", file=sys.stderr)
+    try:
+        check_log(text, deck)
+    except MeasureError as error:
+        raise BenchError(str(error))
     match = FAILURE.search(text)
     if match:
         raise BenchError(f"{deck}: ngspice printed '{match[0]}'")
@@ -231,14 +243,10 @@ def read_points(folder, refsel, code):
     trimmed = read_one(folder / "trimmed.dat")
     check_point(trimmed, "chosen code at the trim point", refsel, TRIM_SUPPLY, LOADS[0], code)
     points = {(TRIM_TEMPERATURE, TRIM_SUPPLY, LOADS[0]): trimmed}
-    for temperature in TEMPERATURES:
-        path = folder / sweep_file(temperature)
-        rows = read_rows(path, "i-sweep")
-        if len(rows) != len(sweep_points()):
-            raise BenchError(f"{path}: {len(rows)} points, expected {len(sweep_points())}")
-        for (supply, load), row in zip(sweep_points(), rows):
-            check_point(row, f"{temperature} C, {supply} V, {load}A", refsel, supply, load, code)
-            points[(temperature, supply, load)] = row
+    for temperature, supply, load in judged_points():
+        row = read_one(folder / point_file(temperature, supply, load))
+        check_point(row, f"{temperature} C, {supply} V, {load}A", refsel, supply, load, code)
+        points[(temperature, supply, load)] = row
     return points
 
 
@@ -261,14 +269,13 @@ def tap_columns():
 
 
 def sweep_lines(separator):
-    """One nested sweep of load inside VIN at each temperature."""
-    load_step = amps(LOADS[1]) - amps(LOADS[0])
-    supply_step = float(SUPPLIES[1]) - float(SUPPLIES[0])
+    """An operating point at each judged point. A DC sweep from one point to the next
+    fails to converge on some mismatch samples at 85 C where a fresh operating point
+    converges, so each point is solved on its own."""
     lines = []
-    for temperature in TEMPERATURES:
-        lines += [f"option temp = {temperature}",
-                  f"dc iload {LOADS[0]} {LOADS[1]} {load_step:g} vin {SUPPLIES[0]} {SUPPLIES[1]} {supply_step:g}",
-                  probe_lines(separator), f"wrdata {sweep_file(temperature)} {columns()}"]
+    for temperature, supply, load in judged_points():
+        lines += [f"option temp = {temperature}", f"alter vin dc = {supply}", f"alter iload dc = {load}", "op",
+                  probe_lines(separator), f"wrdata {point_file(temperature, supply, load)} {columns()}"]
     return "\n".join(lines)
 
 
@@ -389,7 +396,7 @@ def main(argv=None):
         (folder / CHOICE).unlink(missing_ok=True)
         write_decks(folder, refsel)
         simulate(folder, MUX_DECK, [TRIM_TEMPERATURE])
-        simulate(folder, SEARCH_DECK, [TRIM_TEMPERATURE, TRIM_TEMPERATURE, *TEMPERATURES])
+        simulate(folder, SEARCH_DECK, [TRIM_TEMPERATURE, TRIM_TEMPERATURE, *(point[0] for point in judged_points())])
         figures = judge(folder, refsel)
     except (BenchError, MeasureError, OSError) as error:
         print(f"trim search: {error}", file=sys.stderr)
