@@ -51,10 +51,14 @@ def write_run(folder, vout8=1.206, code=7, trimmed=None, offsets=None, choice=Tr
 
     # VOUT offsets from the trim point: 0 C a little low, 85 C higher, the heavy load lower
     offsets = offsets or {0: -0.002, 85: 0.003}
-    for temperature, supply, load in trim.judged_points():
-        vout = trimmed + offsets[temperature] + (0.0001 if supply == "1.98" else 0.0) - (0.0018 if load == "200u" else 0.0)
-        write_point(folder / trim.point_file(temperature, supply, load), "vin_source",
-                    point(vout, code, float(supply), trim.amps(load)))
+    for temperature in trim.TEMPERATURES:
+        rows = []
+        for (supply, load), (start, stop) in zip(trim.SEQUENCE, trim.windows()):
+            vout = trimmed + offsets[temperature] + (0.0001 if supply == "1.98" else 0.0) - (0.0018 if load == "200u" else 0.0)
+            data = point(vout, code, float(supply), trim.amps(load))
+            for step in range(11):
+                rows.append([start + (stop - start) * step / 10, *data.values()])
+        write_rows(folder / trim.judged_file(temperature), ["time", *point()], rows)
     if choice:
         (folder / trim.CHOICE).write_text(f"*ng_script\n.control\nalter vcode dc = {code}\n.endc\n")
     return folder
@@ -315,7 +319,7 @@ def test_run_without_a_choice_or_a_sweep_fails(tmp_path):
     with pytest.raises(trim.BenchError):
         trim.judge(no_choice, 1)
     write_run(no_sweep)
-    (no_sweep / trim.point_file(85, "1.98", "200u")).unlink()
+    (no_sweep / trim.judged_file(85)).unlink()
     with pytest.raises(trim.BenchError):
         trim.judge(no_sweep, 1)
 
@@ -325,3 +329,36 @@ def test_command_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert trim.main([]) == 1
     assert trim.main(["choose"]) == 1
+
+
+# JUDGED WINDOWS
+
+def window_rows(slope=0.0, start=340e-6, stop=350e-6):
+    return [{"time": start + (stop - start) * step / 10, "vout": 1.2 + slope * step / 10, "vrefi": 0.5 + 0.02 * step}
+            for step in range(11)]
+
+
+def test_window_point_averages_each_column():
+    found = trim.window_point(window_rows(slope=1e-4), (340e-6, 350e-6), "here")
+    assert found["vout"] == pytest.approx(1.2 + 0.5e-4)
+    assert found["vrefi"] == pytest.approx(0.6)
+    assert "time" not in found
+
+
+@pytest.mark.parametrize("slope", [5e-4, -5e-4])
+def test_window_point_refuses_vout_still_moving(slope):
+    with pytest.raises(trim.BenchError):
+        trim.window_point(window_rows(slope=slope), (340e-6, 350e-6), "here")
+
+
+def test_window_point_refuses_a_window_the_run_does_not_cover():
+    with pytest.raises(trim.BenchError):
+        trim.window_point(window_rows(stop=345e-6), (340e-6, 350e-6), "here")
+    with pytest.raises(trim.BenchError):
+        trim.window_point([], (340e-6, 350e-6), "here")
+
+
+def test_windows_end_before_each_change():
+    ends = [stop for _, stop in trim.windows()]
+    assert ends == pytest.approx([*trim.STEP_TIMES[1:], trim.JUDGED_STOP])
+    assert all(stop - start == pytest.approx(trim.WINDOW) for start, stop in trim.windows())

@@ -25,8 +25,20 @@ TARGET_V = 1.2
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = "1.8"
 TEMPERATURES = (0, 85)
-SUPPLIES = ("1.62", "1.98")  # outer sweep
-LOADS = ("20u", "200u")  # inner sweep, from the light end
+SUPPLIES = ("1.62", "1.98")
+LOADS = ("20u", "200u")
+# JUDGED POINTS
+# At each temperature the regulator boots from VIN at 0 and then steps through
+# the points below, each held until SETTLED_V. An operating point at each one
+# fails gmin and source stepping on some mismatch samples at 85 C on the
+# extracted core, and ngspice's transient fallback then stops short of the
+# settled state, while the same sample boots and settles in a transient.
+SEQUENCE = (("1.62", "20u"), ("1.62", "200u"), ("1.98", "200u"), ("1.98", "20u"))
+STEP_TIMES = (0.0, 350e-6, 500e-6, 650e-6)  # VIN ramps at the first, then one change at each
+EDGE = 10e-6
+JUDGED_STOP = 800e-6
+WINDOW = 10e-6  # averaged just before the next change
+SETTLED_V = 2e-4  # VOUT across the window, a tenth of the quantisation step's half
 VREFI_ON_V = 0.3  # the bandgap's zero-current state leaves VREFI near 0 V
 PREDICTION_V = 1e-3  # a tenth of a step
 SELECTED_V = 1e-4  # FB against the selected tap; neighbouring taps are 5 mV apart
@@ -65,13 +77,18 @@ def amps(load):
     return float(match[1]) * SUFFIXES[match[2]]
 
 
-def point_file(temperature, supply, load):
-    return f"point-{temperature}-{supply}-{load}.dat"
+def judged_file(temperature):
+    return f"judged-{temperature}.dat"
 
 
 def judged_points():
     """(temperature, supply, load) of each judged point, in the order that the deck runs them."""
-    return [(temperature, supply, load) for temperature in TEMPERATURES for supply in SUPPLIES for load in LOADS]
+    return [(temperature, supply, load) for temperature in TEMPERATURES for supply, load in SEQUENCE]
+
+
+def windows():
+    """The averaging window (start, stop) of each point of SEQUENCE, in seconds."""
+    return [(start - WINDOW, start) for start in STEP_TIMES[1:]] + [(JUDGED_STOP - WINDOW, JUDGED_STOP)]
 
 
 def tap(code):
@@ -243,11 +260,26 @@ def read_points(folder, refsel, code):
     trimmed = read_one(folder / "trimmed.dat")
     check_point(trimmed, "chosen code at the trim point", refsel, TRIM_SUPPLY, LOADS[0], code)
     points = {(TRIM_TEMPERATURE, TRIM_SUPPLY, LOADS[0]): trimmed}
-    for temperature, supply, load in judged_points():
-        row = read_one(folder / point_file(temperature, supply, load))
-        check_point(row, f"{temperature} C, {supply} V, {load}A", refsel, supply, load, code)
-        points[(temperature, supply, load)] = row
+    for temperature in TEMPERATURES:
+        rows = read_rows(folder / judged_file(temperature), "time")
+        for (supply, load), window in zip(SEQUENCE, windows()):
+            where = f"{temperature} C, {supply} V, {load}A"
+            row = window_point(rows, window, where)
+            check_point(row, where, refsel, supply, load, code)
+            points[(temperature, supply, load)] = row
     return points
+
+
+def window_point(rows, window, where):
+    """Each column averaged over a window of a transient, which VOUT must cross settled."""
+    start, stop = window
+    inside = [row for row in rows if start <= row["time"] <= stop]
+    if len(inside) < 2 or inside[0]["time"] - start > WINDOW / 4 or stop - inside[-1]["time"] > WINDOW / 4:
+        raise BenchError(f"{where}: the transient does not cover {start * 1e6:g} to {stop * 1e6:g} us")
+    drift = inside[-1]["vout"] - inside[0]["vout"]
+    if abs(drift) > SETTLED_V:
+        raise BenchError(f"{where}: VOUT moves {drift * 1e3:.3f} mV across its window, so it has not settled")
+    return {name: sum(row[name] for row in inside) / len(inside) for name in inside[0] if name != "time"}
 
 
 # DECKS
@@ -269,14 +301,32 @@ def tap_columns():
 
 
 def sweep_lines(separator):
-    """An operating point at each judged point. A DC sweep from one point to the next
-    fails to converge on some mismatch samples at 85 C where a fresh operating point
-    converges, so each point is solved on its own."""
+    """A boot and the judged sequence at each temperature, in one transient each."""
     lines = []
-    for temperature, supply, load in judged_points():
-        lines += [f"option temp = {temperature}", f"alter vin dc = {supply}", f"alter iload dc = {load}", "op",
-                  probe_lines(separator), f"wrdata {point_file(temperature, supply, load)} {columns()}"]
+    for temperature in TEMPERATURES:
+        lines += [f"option temp = {temperature}", f"tran 0.5u {JUDGED_STOP * 1e6:g}u 0 0.5u uic",
+                  probe_lines(separator), f"wrdata {judged_file(temperature)} {columns()}"]
     return "\n".join(lines)
+
+
+def pwl(values, unit):
+    """PWL pairs that hold each value of SEQUENCE from its step time, with EDGE ramps."""
+    pairs = []
+    for index, (time, level) in enumerate(zip(STEP_TIMES, values)):
+        if index == 0:
+            pairs.append(f"0 {level}{unit}")
+            continue
+        pairs.append(f"{time * 1e6:g}u {values[index - 1]}{unit}")
+        pairs.append(f"{(time + EDGE) * 1e6:g}u {level}{unit}")
+    return " ".join(pairs)
+
+
+def sources():
+    """VIN boots from 0 at the first step time, and both sources step through SEQUENCE."""
+    supplies = [supply for supply, _ in SEQUENCE]
+    loads = [load for _, load in SEQUENCE]
+    vin = [f"0 0 {EDGE * 1e6:g}u {supplies[0]}"] + pwl(supplies, "").split(" ", 2)[2:]
+    return {"vin_pwl": " ".join(vin), "load_pwl": pwl(loads, "")}
 
 
 def environment(name):
@@ -303,6 +353,7 @@ def write_decks(folder, refsel):
         "folder": str(folder),
         "choice": str(folder / CHOICE),
         "sweeps": sweep_lines(separator),
+        **sources(),
     }
     (folder / SEARCH_DECK).write_text(fill((HERE / SEARCH_DECK).read_text(), {**values, "taps": tap_lines("xoutput.xdivider")}))
     (folder / MUX_DECK).write_text(fill((HERE / MUX_DECK).read_text(), {**values, "taps": tap_lines("xdivider")}))
@@ -396,7 +447,7 @@ def main(argv=None):
         (folder / CHOICE).unlink(missing_ok=True)
         write_decks(folder, refsel)
         simulate(folder, MUX_DECK, [TRIM_TEMPERATURE])
-        simulate(folder, SEARCH_DECK, [TRIM_TEMPERATURE, TRIM_TEMPERATURE, *(point[0] for point in judged_points())])
+        simulate(folder, SEARCH_DECK, [TRIM_TEMPERATURE, TRIM_TEMPERATURE, *TEMPERATURES])
         figures = judge(folder, refsel)
     except (BenchError, MeasureError, OSError) as error:
         print(f"trim search: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@ Rufous-rail trim search at 27 C and VIN 1.8 V, then the trimmed VOUT over VIN, t
 * each code. Here the code is the voltage of Vcode and is set by alter, so the
 * sample is loaded once and keeps its mismatch.
 .param refsel=${refsel}
-Vin vin_source 0 1.8
+Vin vin_source 0 DC 1.8 PWL(${vin_pwl})
 Vrange range_source 0 0
 Vcode code 0 8
 Xdrive vin_source range_source vin vref range bench_drive
@@ -25,7 +25,7 @@ Xreference vin 0 en vrefi ref_ok pbias ldo_reference
 Xselect vin 0 vref vrefi refsel ref_ok gate refin en ldo_select
 Xoutput vin vout 0 gate isense fb vout trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
-Iload 0 load_bias 20u
+Iload 0 load_bias DC 20u PWL(${load_pwl})
 
 * LOAD BIAS CLAMP
 * load_bias has only 1 GOhm of its own, and gmin stepping at 200 uA can settle
@@ -57,7 +57,8 @@ ${probes}
 wrdata trimmed.dat ${columns}
 
 * TRIMMED VOUT
-* option temp keeps the sample's mismatch.
+* option temp keeps the sample's mismatch. Each transient boots from VIN at 0
+* and steps VIN and the load through the judged points.
 ${sweeps}
 .endc
 .end
