@@ -41,4 +41,11 @@ Xreference reference load_bias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 nf=40 a
 Freference load_bias vss Vcopy 1
 * a DC path for the first Newton step, 0.5 nA against 20 uA
 Rstart load_bias vss 1G
+* Gmin stepping can end on a false operating point with load_bias at hundreds of
+* kV, where the model's mobility has collapsed and the sink draws 4 uA of 200 uA
+* while Rstart carries the rest. The diode bounds load_bias at about 3.6 V, far
+* above the 1.1 V that the sink needs at 10 mA (ss), and leaks under 1 pA below it.
+Dclamp load_bias clamp bench_clamp
+Vclamp clamp vss 3
+.model bench_clamp d is=1e-14 n=1
 .ends bench_load

@@ -52,6 +52,13 @@ foreach point 1 2 3 4
   alterparam load = $loads[$point]
   reset
   op
+  * A false operating point of the sink would measure the loop at another load,
+  * so the point writes no data unless the sink draws its load within 1%.
+  let sink_error = abs(v.xload.vsense#branch / $loads[$point] - 1)
+  if sink_error gt 0.01
+    echo "loop: the sink draws another current than $loads[$point], no data for $ranges[$point] $ends[$point]"
+    continue
+  end
   let rsrc_op = v(xcore.xbias.rsrc)
   let x_v = v(xcore.xmiller.x)
   let gm_pass = @m.xoutput.xpass.xmp1.msky130_fd_pr__pfet_01v8[gm] + @m.xoutput.xpass.xmp2.msky130_fd_pr__pfet_01v8[gm]

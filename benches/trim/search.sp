@@ -27,14 +27,6 @@ Xoutput vin vout 0 gate isense fb vout trim3 trim2 trim1 trim0 ldo_output
 Xload vout 0 load_bias bench_load
 Iload 0 load_bias DC 20u PWL(${load_pwl})
 
-* LOAD BIAS CLAMP
-* load_bias has only 1 GOhm of its own, and gmin stepping at 200 uA can settle
-* with it near 200 kV, where the kit's NMOS model folds back to a few uA. The
-* diode keeps it under 2 V and is reverse biased at its real 0.5 to 0.7 V.
-Vclamp clamp 0 1.2
-Dclamp load_bias clamp bench_clamp
-.model bench_clamp d is=1e-15
-
 .control
 set wr_singlescale
 set wr_vecnames
