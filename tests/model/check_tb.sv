@@ -155,7 +155,11 @@ module check_tb;
     vin = figure({"vin_", name});
     dut.load_current = amps;
     settle(300e3);
-    ground = dut.loop.supply_current - amps;
+    // In dropout the gate sits on its floor, where settle's 100 ns steps leave the
+    // pass current up to 1% off the 10 ns solution, so a dropout point runs 5 us more.
+    if (!regulating) #(5e3);
+    // less the current that the domain draws, as the transistor figure is taken
+    ground = dut.loop.supply_current - dut.loop.drawn_current;
     $display("vout_%s = %.6f", name, vout);
     $display("iq_ua_%s = %.4f", name, ground * 1e6);
     if (!regulating) return;

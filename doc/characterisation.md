@@ -124,7 +124,7 @@ Times are from the start of the ramp. The reference starts once VIN reaches 1.09
 signoff sim CONFIG BENCH --corner CORNER -j 1 --out build/characterise/datasheet/BENCH.CORNER
 ```
 
-and then draws the curves with doc/img/plots.py. It installs matplotlib into build/venv on first use. The script fails if any data file it needs is missing or garbled, so no curve is drawn from a partial set. The 18 runs and the curves took about 33 minutes on this machine, three runs at a time. Every curve is from the extracted core.
+and then draws the curves with doc/img/plots.py. It installs matplotlib into build/venv on first use. The script fails if any data file it needs is missing or garbled, so no curve is drawn from a partial set. The 18 runs and the curves took about 33 minutes on this machine, three runs at a time, on commit 086ead4. Every curve is from the extracted core. That run's loop data at tt, 0 C held a false operating point of the bench load at 200 uA in sleep (doc/failures.md), and the figure showed it as the tt panel of least margin. After the bench load's clamp (commit 77348d4) the three loop runs were made again with the same command and the curves redrawn, and the tt panel is now tt at 85 C. The other 15 runs were not repeated: the CI run of 77348d4 gives the same figures as before the clamp, to the four digits of its table, for every row of the boot, range, loadstep and psrr benches, and the voutload data holds the current that the sink drew at each point.
 
 | Curve | Run | Content |
 |---|---|---|

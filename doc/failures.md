@@ -40,6 +40,10 @@ Figures in this section come from the drawn core, checked with `signoff run sign
 - **Ports without a shape.** LVS refuses a schematic port with no labelled shape, which hit ACT inside ldo_bias and the unused VIN and ACT of ldo_miller. Each has a small labelled met2 stub.
 - **Ideal capacitors in the core.** The estimated wire loads of ldo_core.spice are ideal elements, which LVS can't match to a drawing. They were removed once the core was drawn, since the extracted netlist carries the real wiring.
 - **met3 below minimum area.** The via2 and via3 stacks where the error amplifier's ports rise to met4 left met3 pads of 0.11 um2 against 0.24. The stacks have a 0.6 x 0.46 um met3 pad.
+- **Reference devices alone on short diffusions.** The tail diode XMT and each finger of the beta multiplier's XM1 sat 0.29 um from their diffusion ends, while their copies shared longer diffusions. Magic's device lines carry no sa or sb, so no extracted bench showed it. With sa and sb as drawn on the schematic, the four tail copies ran at 1.138 of four diode currents against 0.951 without them, the reference current rose from 198.3 to 216.0 nA, sleep_iq from 1.542 to 1.772 uA, active_iq from 4.912 to 6.044 uA, and the lowest sleep_pm fell from 66.5 to 61.7 degrees (loop and iq benches at tt on copies of the schematic with the drawn sa and sb, with the beta multiplier's fingers split as Magic extracts them). Every NMOS unit of the tail and the beta multiplier now sits second from one end of a four-gate island, like its copies, and the same runs give 0.951, 198.0 nA, 1.541 and 4.911 uA and 66.5 degrees again.
+- **PMOS copies at row ends.** XMS sat at the undummied end of its row, and the XMA rows had no dummies, which put the tail bias about 5% over its ratio (142.9 against 136.0 nA in sleep, same runs). Every PMOS row has a dummy at each end, and the XMS and XMA fingers take positions whose average diffusion matches XMP2's.
+- **Dummies beside a drain.** LVS drops a dummy only when its gate and both sides sit on one net, so a dummy beside a drain or the rsrc node and tied to VSS stayed in the netlist. Such dummies take the net of the side that they share, gate included.
+- **Metal over one side of the pair.** The drain verticals covered the VREF side of the input pair with 6.0 um2 of met1 and the FB side with 3.1 um2, and the mirror's sides with 3.9 and 1.4 um2. The verticals now run over the dummies, which leaves 16.02 um2 over each side of the pair and 1.02 and 1.00 um2 over the mirror (areas from the GDS with klayout.db).
 
 ## Benches on the extracted core
 
@@ -54,3 +58,28 @@ Figures in this section come from the drawn core, checked with `signoff run sign
 - **Icarus 12 has no break or continue.** Debian's iverilog refused the parameter reader's loop, which now has neither.
 - **A second model ran unseen.** Compiling the model with a testbench left rufous_rail as a second root, whose own copy of the loop stepped at 2 ns throughout and made the loop testbench five times slower (53 s against 10 s). Every Icarus compile names its top with -s.
 - **Loop gain off by 3%.** The first loop testbench paired VOUT with the injection of the step that produced it rather than with the sum that the model's FB saw, and read a known 100 kHz loop at 97.3 kHz. SENSE is now sampled as the model uses it, and the known loop reads 99.5 kHz.
+- **VOUT not a number for the rest of the run.** SENSE carries the model's own VOUT back into FB, so the NaN that flagged an unknown RANGE became the state. The state now freezes while an input is unknown, and the model's own flag on SENSE is not taken as an unknown input.
+- **Gate clamped after the joint solve.** VOUT was solved with the gate past VIN and the clamp came afterwards, so a 5 mA release ended near 1.7 V in a chip-level run. The gate is now fixed at its limit and the other two nodes are solved again.
+- **VIN at 0.** The amplifier stayed active with no start-up state and no reverse conduction, so VOUT went to -55 V. The model now holds the gate until READY, which rises at the VIN where the transistors' READY rose in their boot run, and the pass device conducts backwards when VOUT exceeds VIN.
+- **Range change 1.2 mV against 5 to 31 mV.** The charge that the tail change puts on FB through the input pair was not modelled. It is now an exponential with the peak and area measured with GATE and VOUT held. A fit by its 1/e time read 25 to 40% low, so the time constant is the area over the peak.
+- **Pass current above 5 mA.** The power law gave 1.5 A with the gate at 0. Above 5 mA the model follows a square law.
+- **Dropout floor.** Taking the gate's floor at the tail's balanced level gave VOUT 0.10 V instead of 0.99 V at VIN 1.0 V and 200 uA. The amplifier's swing is now measured at two dropout points that the checks do not use.
+- **Dropout point read mid-settle.** The testbench settles with 100 ns steps and read a dropout point 20 ns after returning to 10 ns, where the gate on its floor leaves the pass current up to 1% off the 10 ns solution. At ss_cold the printed ground current in dropout read -27 uA. A dropout point now runs 5 us more at 10 ns, and reads 13.9 uA.
+- **SystemVerilog keywords.** Names such as release, solve and within compile in Icarus with misleading errors, and were renamed.
+
+## Second mode
+
+Figures in this section are from the schematic with `signoff sim` at the corner named, unless they say otherwise.
+
+- **Reference mismatch.** Plain W 10, L 10 mirrors and a W 20, L 4 pair gave VREFI a sigma of 2.0%, and one sample reached +5.5%. 750 kOhm of res_high_po under each mirror source and a 160 um2 pair bring it to 1.0%.
+- **Reference overshoot at the kick's release.** The branch currents reached 2.3 times their final value, because the amplifier's mirror node started at VIN and took about 10 us to slew. The kick now pulls that node down beside the mirror gate, and the amplifier's load is smaller and degenerated.
+- **Slow reference settling.** A 48 nA amplifier tail gave a loop time constant of about 5 us. The tail is 72 nA.
+- **Kick delayed by its own bias.** L 4 kick-limit devices put about 1.7 pF on their bias node and delayed the kick by about 10 us at ss_cold. They are L 1.
+- **False REF_OK during the VIN ramp.** The comparison node rode up with VIN through its capacitance, so REF_OK pulsed after READY at ss, 1.98 V and at sf. The comparison is turned around, so its node starts high with VIN and a ramp can only hold REF_OK low.
+- **Range change through REFIN.** The error amplifier's pair draws about 50 fC from its reference input at a range change. On R3 alone that dropped VREFI by 80 mV for about 4 us and gave 61.5 mV of VOUT deviation at ff_hot. A 72 nA follower now drives VREFI, and the deviation is 20.1 mV.
+- **Reference current in the first mode.** With EN low, the start-up's pull-up fed the bias node through the comparison copy, which drew 12 nA from VIN and put sleep_iq at 1.554 uA. That copy has a switch of its own, and the reference draws 44 pA at tt with EN low.
+- **Mux capacitance on the taps.** The trim tree's switches add about 100 fF around the taps. FB over SENSE fell to 0.43 at 1 MHz and the lowest active phase margin at ff_hot from 68.95 to 66.85 degrees. The lead capacitor grew from 15.5 to 18 um square.
+- **False operating point of the bench load.** In the trim bench, a fresh operating point at 200 uA settled with load_bias near 200 kV, where the sink draws a few uA (ff_hot, 0 C, 1.62 V). A bench diode in benches/trim/search.sp first clamped load_bias there. The loop bench then met the same point at tt, 0 C, sleep at 200 uA: the sink drew 4.3 uA, Rstart carried the other 196 uA at 196 kV, and sleep_pm read 45.1 degrees, the margin at about 5 uA, where 87.3 degrees is right (CI run of commit 42e4c37, extracted core; the datasheet's loop run held the same point). The row passed and nothing flagged it. The clamp is now in bench_load itself, so every bench has it: a diode to 3 V bounds load_bias at about 3.6 V, above the 1.1 V that the sink needs at 10 mA at ss. The loop bench also writes no data for a point whose sink current is more than 1% off its load, so a false point fails the run.
+- **Trim search run time.** On the extracted core every operating point of the closed loop needs gmin stepping, so a search over all sixteen codes and the judged points took 104 to 138 s a run. The bench now predicts VOUT at every code from the sample's own tap voltages at code 1000 and simulates only the chosen code, with KLU, noopiter and itl2=10.
+- **Second-mode boot from a held gate.** The first hold of the select block pulled GATE to VIN until REF_OK, which rises about 8.6 us after VIN reaches 1.62 V at ss_cold. In the first mode READY releases GATE during the VIN ramp at about 1.2 V, so in the second mode the gate had 0.4 V more to fall at I_tail / Cgate. The second-mode cold boot read 164 us at ss_cold on the schematic against 123 us in the first mode, and on the extracted core 170.4 us, with 195.0 us on the worst of 30 mismatch samples (`signoff sim signoff/rufous_rail.toml boot --corner ss_cold --samples 30 --at refsel=1`). The hold is now an lvt diode behind its switch, which clamps GATE about 0.45 V under VIN, where the pass device is still off. The schematic reads 135.6 us at ss_cold, and the extracted core 154.7 us nominal and 177.1 us on the worst of its 30 samples (internal_cold_boot and internal_cold_boot_mismatch, CI run of commit 77348d4).
+- **Trim search operating points.** On the extracted core, an operating point of the regulator at 85 C in the second mode fails gmin and source stepping on some mismatch samples, and ngspice's transient fallback then stops short of the settled state: on two of 90 samples it returned VOUT near 0 with VREFI at 0.91 V, while the same sample boots and regulates in a transient. DC sweeps from a converged point failed the same way. The trim bench now judges each temperature with one transient that boots the regulator and steps VIN and the load through the judged points, and it refuses a point whose VOUT still moves by 0.2 mV across its averaging window.

@@ -1,6 +1,6 @@
 # Supply rejection in the active range
 
-The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The design as built reads 18.6 dB at ss_cold, 21.1 dB at tt and 23.8 dB at ff_hot on the extracted core (`signoff run signoff/rufous_rail.toml` in CI at commit bba1906), and 18.9, 21.4 and 24.2 dB on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER --schematic`). The figures at 0.2 and 5 mA agree within 0.1 dB.
+The active_psrr stretch row asks for 30 dB from VIN to VOUT at 10 kHz. The design as built reads 19.0 dB at ss_cold, 21.6 dB at tt and 24.4 dB at ff_hot on the extracted core (`signoff run signoff/rufous_rail.toml` in CI at commit 77348d4; 18.6, 21.1 and 23.8 dB at commit bba1906, before the drawn core's repairs), and 18.9, 21.4 and 24.2 dB on the schematic (`signoff sim signoff/rufous_rail.toml psrr --corner CORNER --schematic`). The figures at 0.2 and 5 mA agree within 0.1 dB.
 
 ## Why it sits there
 
@@ -25,4 +25,4 @@ Every attempt moves the range change. Sleep to active steps the tail current by 
 
 ## Outcome
 
-No attempt reaches 30 dB. Each one trades range-change margin for a few dB, so the design stays as built. The row stays printed as a miss with the design's own figure, 18.6 dB at ss_cold on the extracted core. The best figure of the attempts, 23.5 dB at ss_cold, is from the schematic of attempt 3 and comes with the costs in the table.
+No attempt reaches 30 dB. Each one trades range-change margin for a few dB, so the design stays as built. The row stays printed as a miss with the design's own figure, 19.0 dB at ss_cold on the extracted core. The best figure of the attempts, 23.5 dB at ss_cold, is from the schematic of attempt 3 and comes with the costs in the table.
