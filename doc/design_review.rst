@@ -148,8 +148,9 @@ with single-device operating points, before they were built.
      - serious
      - The divider top is a pin of its own, SENSE, which the chip ties to VOUT
        at the pin. The loop bench injects between VOUT and SENSE.
-     - loop bench, which breaks the loop at SENSE today. The drawn macro is
-       not built yet (signoff/pending)
+     - loop bench, which breaks the loop at SENSE today. The whole macro is
+       not drawn yet; it is later work of the plan and no cell of the
+       specification, so signoff/pending holds no row for it
    * - 10
      - The reference's start-up lets go as soon as any current flows. Below
        the PNPs' turn-on the amplifier sees about 1 mV, so a 1 mV offset

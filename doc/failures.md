@@ -71,7 +71,7 @@ Figures in this section come from the drawn core, checked with `signoff run sign
 
 Figures in this section are from the schematic with `signoff sim` at the corner named, unless they say otherwise.
 
-- **Reference mismatch.** Plain W 10, L 10 mirrors and a W 20, L 4 pair gave VREFI a sigma of 2.0%, and one sample reached +5.5%. 750 kOhm of res_high_po under each mirror source and a 160 um2 pair bring it to 1.0%.
+- **Reference mismatch.** Plain W 10, L 10 mirrors and a W 20, L 4 pair gave VREFI a sigma of 2.0%, and one sample reached +5.5%. 750 kOhm of res_high_po under each mirror source and a 160 um2 pair bring it to 1.0% on the schematic core (reference bench). Over the trim bench's 30 samples on the extracted core it reads 1.48%, and one sample still leaves the window of vrefi_window_mismatch (doc/reference_spread.md).
 - **Reference overshoot at the kick's release.** The branch currents reached 2.3 times their final value, because the amplifier's mirror node started at VIN and took about 10 us to slew. The kick now pulls that node down beside the mirror gate, and the amplifier's load is smaller and degenerated.
 - **Slow reference settling.** A 48 nA amplifier tail gave a loop time constant of about 5 us. The tail is 72 nA.
 - **Kick delayed by its own bias.** L 4 kick-limit devices put about 1.7 pF on their bias node and delayed the kick by about 10 us at ss_cold. They are L 1.
