@@ -26,7 +26,7 @@ REFSEL and TRIM are static: they are set once at power-up, before or with VIN, a
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/rufous_rail.toml` on a clean clone of commit 77348d4 (`.ci/run`, 1656 s on this machine with three other single-core runs beside it), read from its spec/values.csv by doc/results.py, which wrote this table. The commits after it change only the documents and the model's testbench. A cell gives the one figure, or the least and the greatest over the row's points at that corner (both load ends, 0 and 85 C, both VIN ends, and the 30 mismatch samples where the row has them). 'extracted core' means ldo_core as extracted by Magic (capacitance only), with ldo_pass, ldo_divider, ldo_reference and ldo_select as schematic: each run's cells.spice holds the extraction, and values.csv labels every value 'schematic' because four of the five cells are simulated from their netlists. The model rows simulate the real-number model, with its parameters from block runs of the extracted core at the same corner. sleep_iq, active_iq and function_typical are specified at tt alone. range_change_replica, model_sleep_pm, model_checks and every row from vrefi_window on are the project's own; the rows from vrefi_window on judge the second mode (REFSEL = 1). The stretch rows gate nothing: active_psrr misses its 30 dB at every corner. vrefi_window_mismatch misses on one sample of 30 at tt and at ff_hot and is listed in signoff/pending with its attempts.
+Every figure below is from the CI run of `signoff run signoff/rufous_rail.toml` on a clean clone of commit 77348d4 (`.ci/run`, 1656 s on this machine with three other single-core runs beside it), read from its spec/values.csv by doc/results.py, which wrote this table. Later commits change the circuits: they add 0.5 pF of cap_mim_m3_1 from PG to VIN to the reference amplifier, split the reference into three cells and move the core to the merged-finger extraction. The second mode's start-up and REF_OK figures were measured before that 0.5 pF capacitor was added. A cell gives the one figure, or the least and the greatest over the row's points at that corner (both load ends, 0 and 85 C, both VIN ends, and the 30 mismatch samples where the row has them). 'extracted core' means ldo_core as extracted by Magic (capacitance only), with ldo_pass, ldo_divider, ldo_reference and ldo_select as schematic: each run's cells.spice holds the extraction, and values.csv labels every value 'schematic' because four of the five cells are simulated from their netlists. The model rows simulate the real-number model, with its parameters from block runs of the extracted core at the same corner. sleep_iq, active_iq and function_typical are specified at tt alone. range_change_replica, model_sleep_pm, model_checks and every row from vrefi_window on are the project's own; the rows from vrefi_window on judge the second mode (REFSEL = 1). The stretch rows gate nothing: active_psrr misses its 30 dB at every corner. vrefi_window_mismatch misses on one sample of 30 at tt and at ff_hot and is listed in signoff/pending with its attempts.
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Reference and trim figures are from the same CI run (reference and trim benches,
 
 - VREFI's noise, about 0.7 mV rms over 10 Hz to 100 kHz, reaches VOUT doubled. A domain that needs less must use the VREF pin.
 - VREFI moves 3.0 to 3.7 mV over the VIN range, so the trimmed VOUT moves 6 to 7.4 mV from 1.62 to 1.98 V in the second mode, where the first mode moves 0.05 mV.
-- REFSEL and TRIM are read continuously, not latched. Changing TRIM while VOUT is loaded moves VOUT by the tap steps at once. Raising REFSEL while the regulator runs restarts the reference and clamps the gate until REF_OK, so VOUT is not regulated for about 10 us (not simulated). Set both before or with VIN.
+- REFSEL and TRIM are read continuously, not latched. Changing TRIM while VOUT is loaded moves VOUT by the tap steps at once. Raising REFSEL while VOUT is loaded fails: VOUT collapses and recovers only as after a cold boot. Set both before or with VIN.
 - One sample of 30 (sample 17) leaves the untrimmed VREFI window of vrefi_window_mismatch at tt and ff_hot and needs code 12 or 13. Its trimmed VOUT is within 1.186 to 1.210 V like the rest. doc/reference_spread.md records the four attempts.
 
 ## Curves
